@@ -1,0 +1,24 @@
+* satref error amplifier: two-stage Miller OTA, PMOS input
+.subckt error_amp vdd vss inp inn out pb
+
+* tail and input pair
+xmt s pb vdd vdd sg13_lv_pmos w=1u l=4u           ; 0.5 uA from the pb diode
+xmin1 o1 inp s vdd sg13_lv_pmos w=8u l=5u         ; 40 um2 for offset, weak inversion for gm
+xmin2 d2 inn s vdd sg13_lv_pmos w=8u l=5u
+
+* mirror load, diode on the inn side so out follows inp
+xml1 o1 d2 vss vss sg13_lv_nmos w=1u l=8u         ; low gm/I keeps its offset share small
+xml2 d2 d2 vss vss sg13_lv_nmos w=1u l=8u
+
+* second stage
+xm2 out o1 vss vss sg13_lv_nmos w=4u l=8u         ; 4x the load device for 1 uA at zero offset
+xml out pb vdd vdd sg13_lv_pmos w=2u l=4u         ; 1 uA
+
+* Miller compensation with nulling resistor
+xrz o1 cz vss rppd w=0.5u l=60u
+xcc cz out cap_cmim w=30u l=30u
+
+* estimated wire loads
+cwo1 o1 vss 10f
+cwout out vss 10f
+.ends error_amp

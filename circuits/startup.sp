@@ -1,0 +1,17 @@
+* satref start-up: injector on g until the core draws current
+.subckt startup vdd vss g
+
+* sense and weak pull-down
+xms s g vdd vdd sg13_lv_pmos w=0.5u l=6u          ; a third of a head unit
+xmpd1 s vdd k1 vss sg13_lv_nmos w=0.15u l=40u     ; four in series sink about 0.1 uA,
+xmpd2 k1 vdd k2 vss sg13_lv_nmos w=0.15u l=40u    ; so the sense trips near 30% of nominal
+xmpd3 k2 vdd k3 vss sg13_lv_nmos w=0.15u l=40u
+xmpd4 k3 vdd vss vss sg13_lv_nmos w=0.15u l=40u
+
+* inverter and injector
+xmph h s vdd vdd sg13_lv_pmos w=0.5u l=1u
+xmnh h s vss vss sg13_lv_nmos w=0.5u l=1u
+xmi g h vss vss sg13_lv_nmos w=1u l=1u
+
+cws s vss 5f
+.ends startup

@@ -1,0 +1,134 @@
+"""Testbench decks around the satref top cell, run inside a sign-off command."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from satref import ngspice, trim
+
+TOP = Path(__file__).resolve().parent.parent / "circuits" / "satref.sp"
+
+# untrimmed design point: the code nearest 300 mV at tt, 1.2 V, 27 C
+DESIGN_CODE = 18
+CODES = 32
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
+TARGET = 0.300
+
+# the supply and the trim pins are driven through real source impedances
+SUPPLY_OHMS = 10
+TRIM_OHMS = 1000
+LOAD = "2p"
+RAMP = 10e-6
+
+# limits of a live operating point
+MAX_LOOP_ERROR = 5e-3
+MIN_GATE_DROP = 0.25
+MIN_SUPPLY_CURRENT = 3e-6
+MAX_SUPPLY_CURRENT = 30e-6
+
+
+class CheckError(ngspice.SimulationError):
+    """An operating point is not the live state of the reference."""
+
+
+@dataclass
+class Run:
+    """Where and at which conditions a sign-off command runs."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    temp: float
+    corner: str
+
+    @classmethod
+    def from_environment(cls):
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise RuntimeError("not run by the sign-off command: " + ", ".join(missing) + " unset")
+        return cls(folder=Path(os.environ["SIGNOFF_DIR"]), header=Path(os.environ["SIGNOFF_HEADER"]),
+                   netlist=Path(os.environ["SIGNOFF_NETLIST"]), vdd=float(os.environ["SIGNOFF_VDD"]),
+                   temp=float(os.environ["SIGNOFF_TEMP"]), corner=os.environ["SIGNOFF_CORNER"])
+
+
+def code_bits(code):
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} is outside 0 to {CODES - 1}")
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def testbench(run, code, vdd, supply="dc", netlist=None, extra=()):
+    """Deck lines up to the analysis: models, cells, top, supply, trim pins and load."""
+    lines = [f"* satref at code {code}, {vdd} V",
+             f".include {run.header}",
+             f".include {netlist or run.netlist}",
+             f".include {TOP}"]
+
+    if supply == "dc":
+        lines.append(f"vsup vin 0 dc {vdd}")
+    elif supply == "ramp":
+        lines.append(f"vsup vin 0 pwl(0 0 {RAMP:g} {vdd})")
+    else:
+        raise ValueError(f"unknown supply '{supply}'")
+    lines.append(f"rsup vin vdd {SUPPLY_OHMS}")
+
+    for bit, level in enumerate(code_bits(code)):
+        lines.append(f"vtrim{bit} tsrc{bit} 0 dc {level * vdd}")
+        lines.append(f"rtrim{bit} tsrc{bit} trim{bit} {TRIM_OHMS}")
+
+    lines.append("xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 satref")
+    lines.append(f"cload vref 0 {LOAD}")
+    lines.extend(extra)
+    return lines
+
+
+def operating_point(run, code, vdd, temp, name):
+    """Output voltage of a checked operating point, in volts."""
+    deck = testbench(run, code, vdd)
+    deck += [".control",
+             f"option temp={temp}",
+             "op",
+             'echo "vref = $&v(vref)"',
+             'echo "vx = $&v(xdut.x)"',
+             'echo "vz = $&v(xdut.z)"',
+             'echo "vg = $&v(xdut.g)"',
+             'echo "idd = $&i(vsup)"',
+             ".endc", ".end"]
+    figures = ngspice.run("\n".join(deck) + "\n", run.folder, name, ["vref", "vx", "vz", "vg", "idd"])
+    check(figures, vdd, name)
+    return figures["vref"]
+
+
+def check(figures, vdd, name):
+    """Raise CheckError unless the operating point is the live state."""
+    idd = -figures["idd"]
+    problems = []
+    if abs(figures["vz"] - figures["vx"]) > MAX_LOOP_ERROR:
+        problems.append(f"core loop open, V(Z) - V(X) = {(figures['vz'] - figures['vx']) * 1e3:.2f} mV")
+    if figures["vg"] > vdd - MIN_GATE_DROP:
+        problems.append(f"head gate at {figures['vg']:.3f} V of {vdd} V")
+    if not MIN_SUPPLY_CURRENT < idd < MAX_SUPPLY_CURRENT:
+        problems.append(f"supply current {idd * 1e6:.2f} uA")
+    if problems:
+        raise CheckError(f"{name}: not the live state: " + "; ".join(problems))
+
+
+def trim_search(run):
+    """Trim at 1.2 V and 27 C; each step is a fresh, checked operating point."""
+    def measure(code):
+        return operating_point(run, code, TRIM_VDD, TRIM_TEMP, f"trim_code{code:02d}")
+
+    return trim.search_code(measure, TARGET, 0, CODES - 1)
+
+
+def trimmed_code(run):
+    """Code and 1.2 V, 27 C output of a trim; an untrimmable sample keeps its nearer end code."""
+    try:
+        result = trim_search(run)
+    except trim.TrimRangeError as failure:
+        print(f"# target out of reach: {failure}")
+        result = failure.nearest
+    return result
