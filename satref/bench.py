@@ -85,21 +85,23 @@ def testbench(run, code, vdd, supply="dc", netlist=None, extra=()):
     return lines
 
 
-def operating_point(run, code, vdd, temp, name):
-    """Output voltage of a checked operating point, in volts."""
-    deck = testbench(run, code, vdd)
-    deck += [".control",
-             f"option temp={temp}",
-             "op",
-             'echo "vref = $&v(vref)"',
-             'echo "vx = $&v(xdut.x)"',
-             'echo "vz = $&v(xdut.z)"',
-             'echo "vg = $&v(xdut.g)"',
-             'echo "idd = $&i(vsup)"',
-             ".endc", ".end"]
+PROBES = ["let vref = v(vref)", "let vx = v(xdut.x)", "let vz = v(xdut.z)",
+          "let vg = v(xdut.g)", "let idd = i(vsup)", "print vref vx vz vg idd"]
+
+
+def checked_output(deck, run, name, vdd):
+    """Run a deck whose control block ends in an op, check the state, return VREF."""
+    end = deck.index(".endc")
+    deck = deck[:end] + PROBES + deck[end:]
     figures = ngspice.run("\n".join(deck) + "\n", run.folder, name, ["vref", "vx", "vz", "vg", "idd"])
     check(figures, vdd, name)
     return figures["vref"]
+
+
+def operating_point(run, code, vdd, temp, name):
+    """Output voltage of a checked operating point, in volts."""
+    deck = testbench(run, code, vdd) + [".control", f"option temp={temp}", "op", ".endc", ".end"]
+    return checked_output(deck, run, name, vdd)
 
 
 def check(figures, vdd, name):

@@ -1,0 +1,53 @@
+* satref output noise from 10 Hz to 100 kHz at design code 18
+.include circuits/satref.sp
+
+vsup vin 0 dc {vdd} ac 1
+rsup vin vdd 10
+
+* code 18 (trim1 and trim4 high)
+vtrim0 tsrc0 0 dc 0
+rtrim0 tsrc0 trim0 1k
+vtrim1 tsrc1 0 dc {vdd}
+rtrim1 tsrc1 trim1 1k
+vtrim2 tsrc2 0 dc 0
+rtrim2 tsrc2 trim2 1k
+vtrim3 tsrc3 0 dc 0
+rtrim3 tsrc3 trim3 1k
+vtrim4 tsrc4 0 dc {vdd}
+rtrim4 tsrc4 trim4 1k
+
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 satref
+cload vref 0 2p
+
+.control
+save vin vref xdut.x xdut.z xdut.g vsup#branch
+op
+
+* live-state check
+let loop_mv = abs(v(xdut.z) - v(xdut.x)) * 1e3
+let headroom = v(vin) - v(xdut.g)
+let supply_ua = -i(vsup) * 1e6
+if loop_mv gt 5
+  echo "not the live state: core loop open, V(Z) - V(X) is $&loop_mv mV"
+  set dead
+end
+if headroom lt 0.25
+  echo "not the live state: head gate only $&headroom V below the supply"
+  set dead
+end
+if supply_ua le 3 or supply_ua ge 30
+  echo "not the live state: supply current $&supply_ua uA"
+  set dead
+end
+
+* The op save list would also filter the noise vectors, so it is cleared first.
+if $?dead
+  echo "no noise figure"
+else
+  delete all
+  noise v(vref) vsup dec 20 10 100k
+  let noise_uvrms = onoise_total * 1e6
+  print noise_uvrms
+end
+.endc
+.end

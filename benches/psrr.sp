@@ -1,0 +1,57 @@
+* satref supply rejection at design code 18
+.include circuits/satref.sp
+
+vsup vin 0 dc {vdd} ac 1
+rsup vin vdd 10
+
+* code 18 (trim1 and trim4 high)
+vtrim0 tsrc0 0 dc 0
+rtrim0 tsrc0 trim0 1k
+vtrim1 tsrc1 0 dc {vdd}
+rtrim1 tsrc1 trim1 1k
+vtrim2 tsrc2 0 dc 0
+rtrim2 tsrc2 trim2 1k
+vtrim3 tsrc3 0 dc 0
+rtrim3 tsrc3 trim3 1k
+vtrim4 tsrc4 0 dc {vdd}
+rtrim4 tsrc4 trim4 1k
+
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 satref
+cload vref 0 2p
+
+.control
+save vin vref xdut.x xdut.z xdut.g vsup#branch
+op
+
+* live-state check
+let loop_mv = abs(v(xdut.z) - v(xdut.x)) * 1e3
+let headroom = v(vin) - v(xdut.g)
+let supply_ua = -i(vsup) * 1e6
+if loop_mv gt 5
+  echo "not the live state: core loop open, V(Z) - V(X) is $&loop_mv mV"
+  set dead
+end
+if headroom lt 0.25
+  echo "not the live state: head gate only $&headroom V below the supply"
+  set dead
+end
+if supply_ua le 3 or supply_ua ge 30
+  echo "not the live state: supply current $&supply_ua uA"
+  set dead
+end
+
+if $?dead
+  echo "no rejection figures"
+else
+  save vref
+  ac dec 20 100 1meg
+  meas ac gain_1k find vdb(vref) at=1k
+  meas ac gain_10k find vdb(vref) at=10k
+  meas ac gain_100k find vdb(vref) at=100k
+  let psrr_db = -gain_10k
+  let psrr_1k_db = -gain_1k
+  let psrr_100k_db = -gain_100k
+  print psrr_db psrr_1k_db psrr_100k_db
+end
+.endc
+.end

@@ -1,0 +1,49 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, and
+again afterwards on three further cases. Each failing case is kept here with
+its fix and the test or run that covers it. Runs named ``signoff sim`` use
+``signoff/satref.toml`` and are recorded with their result; rows judged by
+``signoff run`` are named by row.
+
+==  ================================================  ========  ==============================================  ===========================================
+#   Failing case                                      Severity  Fix, or reason for none                         Covered by
+==  ================================================  ========  ==============================================  ===========================================
+1   A trim on one summing arm tilts the TC when it    high      Summing arms fixed at the zero-TC ratio; the    ``tc_trimmed`` at every corner. Run: TC at
+    cancels a corner shift of V_C                               trim scales the sum (series leg above R1)       codes 0, 16, 31, tt, 1.2 V: 34.8, 32.5,
+                                                                                                                27.8 ppm/C (operating points, -20 to 85 C)
+2   Long-channel threshold near 0.15 V leaves V_C     high      M1, M2 at 4 um / 0.3 um, chosen from a          Core run at ff, 85 C, 1.1 V: Vgs2 = 113 mV.
+    low and M2 out of weak-inversion saturation                 measured threshold against length; V_C is       Still open: below 5 VT (154 mV), listed in
+    at ff, 85 C                                                 286 mV at tt                                    signoff/pending
+3   Every-corner row at +-1% leaves no room for       high      Row limit 293.5 to 306.5 mV (trim plus TC)      ``vout_every_corner``
+    curvature and trim tilt
+4   Bias OTA cannot pull a PMOS cascode gate low      medium    NMOS pass device MNc, OTA inputs (+Q, -A)       ``pm_bias_amp``. Run at ss, 1.1 V, 85 C:
+    enough at slow and fast-hot                                                                                 V(Q) - V(A) = 28 mV with the OTA's NMOS
+                                                                                                                input in triode; see signoff/pending
+5   Ripple at 10 kHz reaches the heads' Vsg through   medium    Heads at gm/I near 7, second-stage load from    ``psrr_10k``; ``loops`` prints the core-loop
+    the Miller capacitor, PSRR below 30 dB                      pb, core-loop gain budgeted at 10 kHz           gain at 10 kHz
+6   Untrimmed sigma over budget: gains of 1.8 to      medium    Per-group shares measured by the budget bench   ``budget_pair``, ``budget_amplifiers``,
+    2.7 from dVgs and offsets to VREF                                                                           ``budget_resistors``, ``untrimmed_spread``
+7   Trim switches at the X end of R1 lose gate        medium    Switches sit near 0.3 V with W/L = 5; gate      Monotonic VREF over codes 0 to 31 at ff,
+    drive at slow, cold                                         area kept small against gate leakage            1.1 V, 85 C and tt, 1.2 V, 27 C (32 operating
+                                                                                                                points each, recorded in the design notes)
+8   Headroom table taken at tt; V(X) is highest at    medium    Table redone at ss, 1.1 V, -20 C with wcs       Run at ss, 1.1 V, -20 C: V(X) = 363 mV,
+    ss, -20 C                                                   resistors; long-L PMOS input pair               error-amplifier tail Vsd = 258 mV, Vsd(MP1)
+                                                                                                                = 355 mV
+9   Integrated noise near 80 uVrms against 60         low       Stretch row, printed                            ``noise`` (stretch)
+10  Error-amplifier tail and load on g make the       low       Both biased from pb, a VDD-referenced node      ``loops`` (low-frequency loop gain)
+    second stage a diode load
+11  CPU time of a whole sign-off run                  low       Trim search on checked operating points; short  CI time in the README
+                                                                transients
+12  Start-up benches pass with a broken start-up      medium    The start-up bench also starts from a live      ``startup_dead_rail``. Run with the injector
+    cell, because the 10 us ramp starts the core                rail with g at VDD and every bias node dead,    removed (tt, 1.1 V, 27 C, code 18): the ramp
+    through the Miller capacitor                                and prints the worse error                      still settles at 300.2 mV, the live-rail
+                                                                                                                start stays dead at 0.2 mV, and the bench's
+                                                                                                                trim search stops on a dead operating point
+13  One-pole core loop under 300 kHz gives about      medium    Core-loop gain at 10 kHz printed by the loops   ``psrr_10k``; ``loops`` prints
+    30 dB of PSRR at 10 kHz                                     bench                                           ``gain_error_amp_10k_db``
+14  A trim in R1 cannot give +-9% range with 0.8%     medium    Trim moved to a series leg above a fixed R1;    Code table at tt (32 operating points):
+    steps around its centre                                     steps 0.8% to 1.1%, range -15% to +15% at tt,   255 to 344 mV; nearest-code search in
+                                                                search picks the nearer code                    ``trim``
+==  ================================================  ========  ==============================================  ===========================================
