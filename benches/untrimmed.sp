@@ -4,17 +4,7 @@
 vsup vin 0 dc {vdd}
 rsup vin vdd 10
 
-* code 18 (trim1 and trim4 high)
-vtrim0 tsrc0 0 dc 0
-rtrim0 tsrc0 trim0 1k
-vtrim1 tsrc1 0 dc {vdd}
-rtrim1 tsrc1 trim1 1k
-vtrim2 tsrc2 0 dc 0
-rtrim2 tsrc2 trim2 1k
-vtrim3 tsrc3 0 dc 0
-rtrim3 tsrc3 trim3 1k
-vtrim4 tsrc4 0 dc {vdd}
-rtrim4 tsrc4 trim4 1k
+.include benches/code18.inc
 
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 satref
 cload vref 0 2p

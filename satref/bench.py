@@ -76,7 +76,7 @@ def testbench(run, code, vdd, supply="dc", netlist=None, extra=()):
     lines.append(f"rsup vin vdd {SUPPLY_OHMS}")
 
     for bit, level in enumerate(code_bits(code)):
-        lines.append(f"vtrim{bit} tsrc{bit} 0 dc {level * vdd}")
+        lines.append(f"vtrim{bit} tsrc{bit} 0 dc {level * vdd:g}")
         lines.append(f"rtrim{bit} tsrc{bit} trim{bit} {TRIM_OHMS}")
 
     lines.append("xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 satref")

@@ -1,0 +1,92 @@
+import pytest
+
+from benches import budget
+from satref import bench
+
+LIVE = {"vref": 0.3004, "vx": 0.2861, "vz": 0.2865, "vg": 0.566, "idd": -8.9e-6}
+
+
+def test_code_bits_lsb_first():
+    assert bench.code_bits(18) == [0, 1, 0, 0, 1]
+    assert bench.code_bits(1) == [1, 0, 0, 0, 0]
+    assert bench.code_bits(31) == [1, 1, 1, 1, 1]
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_bits_out_of_range(code):
+    with pytest.raises(ValueError):
+        bench.code_bits(code)
+
+
+def test_check_accepts_live_state():
+    bench.check(LIVE, 1.2, "live")
+
+
+@pytest.mark.parametrize("change", [
+    {"vz": 0.2861 + 6e-3},
+    {"vz": 0.2861 - 6e-3},
+    {"vg": 1.0},
+    {"idd": -0.06e-6},
+    {"idd": +8.9e-6},
+    {"idd": -40e-6},
+])
+def test_check_rejects_dead_or_stuck_states(change):
+    with pytest.raises(bench.CheckError):
+        bench.check({**LIVE, **change}, 1.2, "stuck")
+
+
+class Run:
+    header = "header.spice"
+    netlist = "cells.spice"
+
+
+def test_testbench_drives_pins_of_the_code():
+    lines = bench.testbench(Run(), 18, 1.1)
+    assert "vtrim1 tsrc1 0 dc 1.1" in lines
+    assert "vtrim4 tsrc4 0 dc 1.1" in lines
+    assert "vtrim0 tsrc0 0 dc 0" in lines
+    assert "rsup vin vdd 10" in lines
+    assert "cload vref 0 2p" in lines
+    assert any(line.startswith("vsup vin 0 dc 1.1") for line in lines)
+
+
+def test_testbench_ramp_and_unknown_supply():
+    assert "vsup vin 0 pwl(0 0 1e-05 1.2)" in bench.testbench(Run(), 0, 1.2, supply="ramp")
+    with pytest.raises(ValueError):
+        bench.testbench(Run(), 0, 1.2, supply="step")
+
+
+NETLIST = """\
+.subckt core vdd vss g a x z y nb pb
+xmp1a a g vdd vdd sg13_lv_pmos w=1.5u l=6u
+xrs1 a x vss rppd w=1u l=980u
+xm1 x x vss vss sg13_lv_nmos w=4u l=0.3u
+xmnb nb nb vss vss sg13_lv_nmos w=1u l=4u
+cwa a vss 10f
+.ends core
+.subckt error_amp vdd vss inp inn out pb
+xmin1 o1 inp s vdd sg13_lv_pmos w=8u l=5u
+xcc cz out cap_cmim w=11.5u l=11.5u
+.ends error_amp
+.subckt startup vdd vss g
+xms s g vdd vdd sg13_lv_pmos w=0.5u l=6u
+.ends startup
+"""
+
+
+def test_budget_groups_each_device():
+    tagged = budget.tag_netlist(NETLIST).splitlines()
+    assert tagged[1].endswith("mm_ok={mm_pair}")
+    assert tagged[2].endswith("mm_ok={mm_resistor}")
+    assert tagged[3].endswith("mm_ok={mm_pair}")
+    assert tagged[4].endswith("mm_ok={mm_rest}")
+    assert tagged[5] == "cwa a vss 10f"
+    assert tagged[8].endswith("mm_ok={mm_amp}")
+    assert tagged[9] == "xcc cz out cap_cmim w=11.5u l=11.5u"
+    assert tagged[12].endswith("mm_ok={mm_rest}")
+
+
+def test_run_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(RuntimeError):
+        bench.Run.from_environment()
