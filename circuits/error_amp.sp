@@ -15,8 +15,8 @@ xm2 out o1 vss vss sg13_lv_nmos w=4u l=8u         ; 4x the load device for 1 uA 
 xml out pb vdd vdd sg13_lv_pmos w=2u l=4u         ; 1 uA
 
 * Miller compensation with nulling resistor
-xrz o1 cz vss rppd w=0.5u l=60u
-xcc cz out cap_cmim w=30u l=30u
+xrz o1 cz vss rppd w=0.5u l=480u                  ; 245 kOhm puts a left-half-plane zero near 3 MHz
+xcc cz out cap_cmim w=11.5u l=11.5u               ; 0.2 pF, crossover near 1.5 MHz
 
 * estimated wire loads
 cwo1 o1 vss 10f

@@ -11,7 +11,7 @@ xmpd4 k3 vdd vss vss sg13_lv_nmos w=0.15u l=40u
 * inverter and injector
 xmph h s vdd vdd sg13_lv_pmos w=0.5u l=1u
 xmnh h s vss vss sg13_lv_nmos w=0.5u l=1u
-xmi g h vss vss sg13_lv_nmos w=1u l=1u
+xmi g h vss vss sg13_lv_nmos w=0.3u l=4u         ; a few uA: a stronger kick overshoots and relaxes at ss, -20 C
 
 cws s vss 5f
 .ends startup

@@ -1,0 +1,86 @@
+"""Loop gain, crossover and phase margin of the core and mirror loops."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from satref import loopgain
+
+# the deck's sweep, 1 Hz to 1 GHz at 20 points per decade
+POINTS = 181
+START_HZ = 1.0
+STOP_HZ = 1e9
+PROBE_HZ = 1e4
+
+# loop name, then the vectors of its voltage and its current injection run
+LOOPS = [
+    ("error_amp", ["v(g_forward)", "v(g_inject)"], ["i(vforward_g)", "i(vreturn_g)"]),
+    ("bias_amp", ["v(cg_forward)", "v(cg_inject)"], ["i(vforward_cg)", "i(vreturn_cg)"]),
+]
+
+
+def read_complex(path, names):
+    """Frequency and one complex array per name from a wrdata file with a single scale."""
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; the deck did not finish its sweeps")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path} is empty")
+
+    header = lines[0].split()
+    expected = ["frequency"] + [name for name in names for _ in range(2)]
+    if header != expected:
+        raise ValueError(f"{path}: columns {header}, expected {expected}")
+
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape != (POINTS, len(expected)):
+        raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
+                         f"expected {POINTS} of {len(expected)}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite samples")
+
+    freq = data[:, 0]
+    if not (np.isclose(freq[0], START_HZ) and np.isclose(freq[-1], STOP_HZ, rtol=1e-6)):
+        raise ValueError(f"{path}: sweep runs from {freq[0]:g} to {freq[-1]:g} Hz")
+    values = [data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index in range(len(names))]
+    return freq, values
+
+
+def loop_figures(folder, name, voltages, currents):
+    freq, (v_forward, v_return) = read_complex(folder / f"{name}_voltage.txt", voltages)
+    freq_current, (i_forward, i_return) = read_complex(folder / f"{name}_current.txt", currents)
+    if not np.allclose(freq, freq_current, rtol=1e-9):
+        raise ValueError(f"{name}: the two injection runs have different frequency grids")
+
+    gain = loopgain.loop_gain(v_forward, v_return, i_forward, i_return)
+    result = loopgain.margins(freq, gain)
+    for crossover, phase_margin in result.crossings:
+        print(f"# {name} crossing at {crossover / 1e3:.3f} kHz, phase margin {phase_margin:.2f} deg")
+
+    figures = {
+        f"pm_{name}_deg": result.phase_margin_deg,
+        f"ugf_{name}_khz": result.crossover_hz / 1e3,
+        f"gain_{name}_db": result.dc_gain_db,
+    }
+
+    # core-loop gain at 10 kHz, interpolated in log-log like the crossover
+    if name == "error_amp":
+        log_gain = np.interp(np.log10(PROBE_HZ), np.log10(freq), np.log10(np.abs(gain)))
+        figures[f"gain_{name}_10k_db"] = 20 * log_gain
+    return figures
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise RuntimeError("SIGNOFF_DIR is unset; run this through signoff after benches/loops.sp")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    figures = {}
+    for name, voltages, currents in LOOPS:
+        figures.update(loop_figures(folder, name, voltages, currents))
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+
+
+if __name__ == "__main__":
+    main()
