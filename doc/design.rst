@@ -102,3 +102,32 @@ five-step binary search on checked operating points at 1.2 V and 27 C, which
 then picks the nearer of the two bracketing codes. At tt the range is
 255 to 344 mV (-15% to +15%), and the corner shifts of VREF at code 16 are
 +9% (ss) and -9% (ff).
+
+Loops and start-up
+------------------
+
+The core loop runs through the error amplifier (+Z, -X), the heads and the
+resistor split. Its dominant pole is the error amplifier's first stage with a
+0.2 pF Miller capacitor and a 245 kOhm nulling resistor, and it crosses over
+near 1.5 MHz with 59 to 74 degrees of margin. That leaves 41 to 45 dB of loop
+gain at 10 kHz, which the supply rejection rests on, because the Miller
+capacitor ties g to ground at high frequency and only the loop keeps the
+heads' current from following the ripple. The mirror loop runs through the
+bias amplifier (+Q, -A) and MNc. Q is a second high-impedance node, so the
+bias amplifier's 0.6 pF output capacitor sits behind 100 kOhm to add a zero
+near 2.6 MHz, and the margin is 69 to 72 degrees. The loops bench measures
+both by Middlebrook's double injection at a break between each amplifier's
+output and the gate it drives.
+
+The bias amplifier's inputs sit near 0.85 V at ss, 1.1 V, 85 C. Its NMOS
+pair is narrow (1 um / 4 um) and its PMOS load wide (4 um / 4 um), so the
+pair stays in saturation there.
+
+The start-up cell senses g with a PMOS a third of a head unit against a
+pull-down of four 0.15 um / 40 um devices in series (about 0.1 uA), and an
+inverter drives the injector from that sense node. While the core is dead the
+injector sinks a few uA from g. It is deliberately weak (0.3 um / 4 um): a
+strong injector drove the core into a slow relaxation at ss, -20 C (see the
+design notes on failures). The start-up bench proves the cell from two dead
+states, a 10 us ramp with every node at 0 V and a live rail with g at VDD and
+every bias node at its dead value, and prints the worse error.

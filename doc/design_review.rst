@@ -18,11 +18,13 @@ its fix and the test or run that covers it. Runs named ``signoff sim`` use
     at ff, 85 C                                                 286 mV at tt                                    signoff/pending
 3   Every-corner row at +-1% leaves no room for       high      Row limit 293.5 to 306.5 mV (trim plus TC)      ``vout_every_corner``
     curvature and trim tilt
-4   Bias OTA cannot pull a PMOS cascode gate low      medium    NMOS pass device MNc, OTA inputs (+Q, -A)       ``pm_bias_amp``. Run at ss, 1.1 V, 85 C:
-    enough at slow and fast-hot                                                                                 V(Q) - V(A) = 28 mV with the OTA's NMOS
-                                                                                                                input in triode; see signoff/pending
-5   Ripple at 10 kHz reaches the heads' Vsg through   medium    Heads at gm/I near 7, second-stage load from    ``psrr_10k``; ``loops`` prints the core-loop
-    the Miller capacitor, PSRR below 30 dB                      pb, core-loop gain budgeted at 10 kHz           gain at 10 kHz
+4   Bias OTA cannot pull a PMOS cascode gate low      medium    NMOS pass device MNc, OTA inputs (+Q, -A);      ``pm_bias_amp``; ``tc_trimmed`` at slow. Run
+    enough at slow and fast-hot                                 narrow NMOS pair and wide PMOS load keep the    at ss, 1.1 V, 85 C before the resize:
+                                                                pair saturated with A near 0.85 V               V(Q) - V(A) = 28 mV, slow TC 193 ppm/C;
+                                                                                                                after it the slow TC is 67 ppm/C
+5   Ripple at 10 kHz reaches the heads' Vsg through   medium    Heads at gm/I near 7, second-stage load from    ``psrr_10k``: 42.1 dB worst (fast); ``loops``
+    the Miller capacitor, PSRR below 30 dB                      pb, 0.2 pF Miller capacitor for 41 to 45 dB     prints ``gain_error_amp_10k_db``
+                                                                of core-loop gain at 10 kHz
 6   Untrimmed sigma over budget: gains of 1.8 to      medium    Per-group shares measured by the budget bench   ``budget_pair``, ``budget_amplifiers``,
     2.7 from dVgs and offsets to VREF                                                                           ``budget_resistors``, ``untrimmed_spread``
 7   Trim switches at the X end of R1 lose gate        medium    Switches sit near 0.3 V with W/L = 5; gate      Monotonic VREF over codes 0 to 31 at ff,
@@ -41,8 +43,10 @@ its fix and the test or run that covers it. Runs named ``signoff sim`` use
     through the Miller capacitor                                and prints the worse error                      still settles at 300.2 mV, the live-rail
                                                                                                                 start stays dead at 0.2 mV, and the bench's
                                                                                                                 trim search stops on a dead operating point
-13  One-pole core loop under 300 kHz gives about      medium    Core-loop gain at 10 kHz printed by the loops   ``psrr_10k``; ``loops`` prints
-    30 dB of PSRR at 10 kHz                                     bench                                           ``gain_error_amp_10k_db``
+13  One-pole core loop under 300 kHz gives about      medium    Crossover moved to about 1.5 MHz (0.2 pF with   ``psrr_10k`` at every corner; ``loops``
+    30 dB of PSRR at 10 kHz                                     245 kOhm), 41 to 45 dB of loop gain at 10 kHz   prints ``gain_error_amp_10k_db``. With the
+                                                                                                                first 1.35 pF: 25 to 29 dB of loop gain,
+                                                                                                                PSRR 26 to 28 dB, as the case predicted
 14  A trim in R1 cannot give +-9% range with 0.8%     medium    Trim moved to a series leg above a fixed R1;    Code table at tt (32 operating points):
     steps around its centre                                     steps 0.8% to 1.1%, range -15% to +15% at tt,   255 to 344 mV; nearest-code search in
                                                                 search picks the nearer code                    ``trim``

@@ -47,3 +47,55 @@ One of 32 codes read 280.00 mV where its neighbours gave 283.7 and 289.0 mV.
 ngspice had written a note on standard error in the middle of the printed
 number. The runner now reads figures from standard output alone and searches
 both streams for errors.
+
+Bias amplifier input pair in triode at ss, hot
+----------------------------------------------
+
+At ss, 1.1 V, 85 C the trimmed output fell by 6 mV between 27 and 85 C
+(193 ppm/C). V(A) had risen to 0.84 V, and the 4 um / 4 um NMOS input pair of
+the bias amplifier sat 37 mV below its PMOS diode load, so the input device
+on the Q side was in triode and the amplifier settled with V(Q) - V(A) =
+28 mV. MPt then ran at a different Vsd from MP1. A narrower pair (1 um / 4 um)
+and a wider load (4 um / 4 um) give about 90 mV more room, and the slow-corner
+TC fell to 67 ppm/C.
+
+Mirror loop with a capacitor alone
+----------------------------------
+
+With only 0.6 pF at the bias amplifier output, the mirror loop had 33 degrees
+of phase margin, because the drain of MNc at Q is a second high-impedance
+node. About 12 pF would have been needed for 50 degrees. A 100 kOhm rppd in
+series with the 0.6 pF adds a zero near 2.6 MHz, and the margin is now above
+70 degrees at every corner.
+
+Core loop too slow for the supply rejection
+-------------------------------------------
+
+With a 1.35 pF Miller capacitor the core loop crossed over near 250 kHz, its
+gain at 10 kHz was 25 to 29 dB, and the PSRR at 10 kHz was 26 to 28 dB,
+below the 30 dB row. A 0.2 pF capacitor with a 245 kOhm nulling resistor
+moves the crossover to about 1.5 MHz with 59 to 74 degrees of margin, and the
+gain at 10 kHz to 41 to 45 dB.
+
+Start-up relaxation at ss, -20 C
+--------------------------------
+
+Started from a live rail with g at VDD, some samples at ss, 1.1 V, -20 C
+never settled. The 1 um / 1 um injector pulled g almost to ground, the core
+overshot until MP1 left saturation (V(A) near 1.0 V), and the Miller
+capacitor drove the first-stage output below ground. The error amplifier,
+biased from the core through pb, then recovered slowly into a state of about
+10% of the nominal current, where the sense node sat at the inverter's
+threshold and the injector fired again, and the cycle repeated. A
+current-limited injector (0.3 um / 4 um, a few uA) starts the core without
+the overshoot. In 12 mismatch samples at each process corner, 1.1 V, -20 C,
+every live-rail start settled within 0.55% of the trimmed value, and at
+85 C the live-rail and ramp starts reached the same output.
+
+Live-rail start with uic
+------------------------
+
+The first live-rail start set every node with `uic`, which put the supply
+node at 1.1 V behind its 10 Ohm source with nothing consistent around it,
+and 9 of 240 runs stopped with 'timestep too small' at node vdd. The bench
+now holds the dead nodes with `.ic` during the initial operating point only.
