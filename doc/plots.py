@@ -40,37 +40,35 @@ def untrimmed_outputs(corner):
     return [ngspice.read_figures(log.read_text(), ["vout_mv"])["vout_mv"] for log in logs]
 
 
-def plot_temperature():
+def save(name, draw, xlabel, ylabel, title):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    draw(axes)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / name)
+
+
+def draw_temperature(axes):
     for corner, label in CORNERS.items():
         code, points = temperature_sweep(corner)
         temps, values = zip(*points)
         axes.plot(temps, values, marker="o", markersize=3, label=f"{label}, code {code}")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF after a 27 C, 1.2 V trim, nominal devices", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(OUT / "vref_temperature.png")
 
 
-def plot_untrimmed():
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+def draw_untrimmed(axes):
     for corner, label in CORNERS.items():
         axes.hist(untrimmed_outputs(corner), bins=12, alpha=0.5, label=f"{label.split(',')[0]} process")
-    axes.set_xlabel("untrimmed VREF at code 18, 1.1 V, 27 C (mV)")
-    axes.set_ylabel("samples of 40")
-    axes.set_title("Untrimmed spread, mismatch samples", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(OUT / "vref_untrimmed.png")
 
 
 def main():
-    plot_temperature()
-    plot_untrimmed()
+    save("vref_temperature.png", draw_temperature, "temperature (C)", "VREF (mV)",
+         "VREF after a 27 C, 1.2 V trim, nominal devices")
+    save("vref_untrimmed.png", draw_untrimmed, "untrimmed VREF at code 18, 1.1 V, 27 C (mV)",
+         "samples of 40", "Untrimmed spread, mismatch samples")
 
 
 if __name__ == "__main__":

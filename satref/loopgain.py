@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from satref.arrays import spectrum
+
 
 def _complex_pair(forward, back, label, divides=True):
     forward = np.asarray(forward, dtype=complex)
@@ -90,16 +92,7 @@ def margins(freq, gain):
     is not positive at the lowest frequency (the wrong sign for negative
     feedback), and when |T| never crosses unity in the sweep.
     """
-    freq = np.asarray(freq, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if freq.ndim != 1 or freq.shape != gain.shape:
-        raise ValueError(f"frequency has shape {freq.shape}, loop gain has {gain.shape}")
-    if freq.size < 2:
-        raise ValueError("margins need at least two frequency points")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
-        raise ValueError("non-finite frequency or loop-gain samples")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise ValueError("frequencies must be positive and strictly rising")
+    freq, gain = spectrum(freq, gain, "loop gain", dtype=complex)
     magnitude = np.abs(gain)
     if np.any(magnitude == 0):
         raise ValueError("the loop gain is zero at some frequency")

@@ -2,23 +2,11 @@
 
 import numpy as np
 
+from satref.arrays import spectrum
+
 # We let a band edge sit this far (relative) outside the data, because
 # ngspice prints its sweep frequencies rounded.
 _EDGE_SLACK = 1e-9
-
-
-def _spectrum(freq, data, label):
-    freq = np.asarray(freq, dtype=float)
-    data = np.asarray(data)
-    if freq.ndim != 1 or freq.shape != data.shape:
-        raise ValueError(f"frequency has shape {freq.shape}, {label} has {data.shape}")
-    if freq.size < 2:
-        raise ValueError(f"{label} needs at least two frequency points")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(data))):
-        raise ValueError(f"non-finite frequency or {label} samples")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise ValueError("frequencies must be positive and strictly rising")
-    return freq, data
 
 
 def _inside(freq, f, label):
@@ -56,7 +44,7 @@ def integrate_noise(freq, density, f_low, f_high):
     ValueError if the band is not inside the data, on f_low >= f_high, on
     negative or non-finite density, or on mismatched arrays.
     """
-    freq, density = _spectrum(freq, density, "noise density")
+    freq, density = spectrum(freq, density, "noise density")
     density = density.astype(float)
     if np.any(density < 0):
         raise ValueError("noise density must not be negative")
@@ -81,7 +69,7 @@ def psrr_db(freq, transfer, at):
     Raises ValueError if at is outside the data, on a zero transfer or on
     mismatched or non-finite arrays.
     """
-    freq, transfer = _spectrum(freq, transfer, "transfer")
+    freq, transfer = spectrum(freq, transfer, "transfer")
     magnitude = np.abs(transfer)
     if np.any(magnitude == 0):
         raise ValueError("the transfer is zero at some frequency")

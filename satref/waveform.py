@@ -2,16 +2,11 @@
 
 import numpy as np
 
+from satref.arrays import paired
+
 
 def _trace(time, values):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape:
-        raise ValueError(f"time has shape {time.shape}, values have {values.shape}")
-    if time.size < 2:
-        raise ValueError("a waveform needs at least two samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ValueError("non-finite time or value samples")
+    time, values = paired(time, values, "time", "waveform")
     if np.any(np.diff(time) < 0):
         raise ValueError("time is not monotonic")
     if time[-1] == time[0]:
