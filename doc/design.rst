@@ -67,8 +67,9 @@ temperature. Long devices in weak inversion have a low intercept. Short
 devices keep both, at the cost of matching: M1 at 4 um / 0.3 um has
 1.2 um2 and a threshold sigma of 3.6 mV (A_VT = 3.9 mV um). We chose
 4 um / 0.3 um. At fixed current the corners shift V_C by +52 mV (ss) and
--48 mV (ff), more than the 30 mV first estimated, and at ff, 85 C the
-in-circuit Vgs2 is 113 mV, below the 5 VT (154 mV) that the plan asked for.
+-48 mV (ff), more than the 30 mV first estimated, and at ff, 85 C, 1.1 V the
+in-circuit Vgs2 is 117 mV, below the 5 VT (154 mV) we want for M2 to stay
+saturated in weak inversion with margin.
 
 Operating point
 ---------------

@@ -11,9 +11,10 @@ its fix and the test or run that covers it. Runs named ``signoff sim`` use
 #   Failing case                                      Severity  Fix, or reason for none                         Covered by
 ==  ================================================  ========  ==============================================  ===========================================
 1   A trim on one summing arm tilts the TC when it    high      Summing arms fixed at the zero-TC ratio; the    ``tc_trimmed`` at every corner. Run: TC at
-    cancels a corner shift of V_C                               trim scales the sum (series leg above R1)       codes 0, 16, 31, tt, 1.2 V: 34.8, 32.5,
-                                                                                                                27.8 ppm/C (operating points, -20 to 85 C)
-2   Long-channel threshold near 0.15 V leaves V_C     high      M1, M2 at 4 um / 0.3 um, chosen from a          Core run at ff, 85 C, 1.1 V: Vgs2 = 113 mV.
+    cancels a corner shift of V_C                               trim scales the sum (series leg above R1)       codes 0, 16, 31, tt, 1.2 V: 36.7, 36.0,
+                                                                                                                37.0 ppm/C (fresh operating points at -20,
+                                                                                                                0, 27, 50, 85 C)
+2   Long-channel threshold near 0.15 V leaves V_C     high      M1, M2 at 4 um / 0.3 um, chosen from a          Run at ff, 85 C, 1.1 V, code 26: Vgs2 = 117 mV.
     low and M2 out of weak-inversion saturation                 measured threshold against length; V_C is       Still open: below 5 VT (154 mV), listed in
     at ff, 85 C                                                 286 mV at tt                                    signoff/pending
 3   Every-corner row at +-1% leaves no room for       high      Row limit 293.5 to 306.5 mV (trim plus TC)      ``vout_every_corner``
@@ -27,12 +28,16 @@ its fix and the test or run that covers it. Runs named ``signoff sim`` use
                                                                 of core-loop gain at 10 kHz
 6   Untrimmed sigma over budget: gains of 1.8 to      medium    Per-group shares measured by the budget bench   ``budget_pair``, ``budget_amplifiers``,
     2.7 from dVgs and offsets to VREF                                                                           ``budget_resistors``, ``untrimmed_spread``
-7   Trim switches at the X end of R1 lose gate        medium    Switches sit near 0.3 V with W/L = 5; gate      Monotonic VREF over codes 0 to 31 at ff,
-    drive at slow, cold                                         area kept small against gate leakage            1.1 V, 85 C and tt, 1.2 V, 27 C (32 operating
-                                                                                                                points each, recorded in the design notes)
-8   Headroom table taken at tt; V(X) is highest at    medium    Table redone at ss, 1.1 V, -20 C with wcs       Run at ss, 1.1 V, -20 C: V(X) = 363 mV,
-    ss, -20 C                                                   resistors; long-L PMOS input pair               error-amplifier tail Vsd = 258 mV, Vsd(MP1)
-                                                                                                                = 355 mV
+7   Trim switches at the X end of R1 lose gate        medium    Switches sit near 0.3 V with W/L = 5; gate      Runs of all 32 codes, one operating point
+    drive at slow, cold                                         area kept small against gate leakage            each: monotonic at tt, 1.2 V, 27 C (255 to
+                                                                                                                344 mV), at ff, 1.1 V, 85 C, and at ss, wcs,
+                                                                                                                1.1 V, -20 C (275 to 370 mV, steps 2.2 to
+                                                                                                                4.0 mV). Switch resistance at ss, -20 C:
+                                                                                                                3.4 kOhm, 7% of the 47 kOhm LSB
+8   Headroom table taken at tt; V(X) is highest at    medium    Table redone at ss, 1.1 V, -20 C with wcs       Run at ss, wcs, 1.1 V, -20 C, code 10:
+    ss, -20 C                                                   resistors; long-L PMOS input pair               V(X) = 361 mV, error-amplifier tail Vsd =
+                                                                                                                263 mV, Vsd(MP1) = 355 mV, bias-amplifier
+                                                                                                                pair Vds = 278 mV
 9   Integrated noise near 80 uVrms against 60         low       Stretch row, printed                            ``noise`` (stretch)
 10  Error-amplifier tail and load on g make the       low       Both biased from pb, a VDD-referenced node      ``loops`` (low-frequency loop gain)
     second stage a diode load
