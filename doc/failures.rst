@@ -99,3 +99,15 @@ The first live-rail start set every node with `uic`, which put the supply
 node at 1.1 V behind its 10 Ohm source with nothing consistent around it,
 and 9 of 240 runs stopped with 'timestep too small' at node vdd. The bench
 now holds the dead nodes with `.ic` during the initial operating point only.
+
+Headroom of high-current samples at 1.1 V, 85 C
+-----------------------------------------------
+
+Still open. Samples whose pair mismatch raises the core current drift at
+85 C and 1.1 V. In tt sample 9 (trim code 6) V_P is 677 mV at 27 C against
+573 mV nominal, and at 85 C V(A) reaches 930 mV, so MP1 keeps only 170 mV of
+Vsd, the bias amplifier's output sits at 929 mV and V(Q) - V(A) grows to
+13 mV. Its output falls from 297.1 mV at 27 C to 288.0 mV at 85 C
+(388 ppm/C at 1.1 V). Wider heads (2.5 um / 6 um) only brought this to
+321 ppm/C in a trial run. A lower V_P with the divider re-tuned for it, or a
+smaller pair spread, is the fix to try next.
