@@ -3,11 +3,25 @@
 from satref import bench
 
 
+def largest_step_pct(run, result):
+    """Largest step to a neighbouring code at the trim point, in % of the output."""
+    known = dict(result.evaluations)
+    steps = []
+    for code in (result.code - 1, result.code + 1):
+        if 0 <= code < bench.CODES:
+            if code not in known:
+                known[code] = bench.operating_point(run, code, bench.TRIM_VDD, bench.TRIM_TEMP, f"trim_code{code:02d}")
+            steps.append(abs(known[code] - result.value) / result.value * 100)
+    return max(steps)
+
+
 def main():
     run = bench.Run.from_environment()
     result = bench.trimmed_code(run)
+    step = largest_step_pct(run, result)
     vout = bench.operating_point(run, result.code, run.vdd, run.temp, "trimmed")
     print(f"code = {result.code}")
+    print(f"step_pct = {step:.4f}")
     print(f"vout_mv = {vout * 1e3:.4f}")
 
 

@@ -71,6 +71,21 @@ devices keep both, at the cost of matching: M1 at 4 um / 0.3 um has
 in-circuit Vgs2 is 117 mV, below the 5 VT (154 mV) we want for M2 to stay
 saturated in weak inversion with margin.
 
+The chosen devices, measured alone (M1 and eight M2 units at 1.43 uA each,
+the head unit at 0.9 uA with Vsd = 0.6 V):
+
+=========================================  ========  ========  ========
+Figure                                     ss        tt        ff
+=========================================  ========  ========  ========
+V_C at -20 / 27 / 85 C (mV)                361/324/  309/272/  261/224/
+                                           275       223       175
+dV_C/dT (mV/K)                             -0.81     -0.82     -0.82
+V_C curvature, 27 C above the chord (mV)   1.46      1.35      1.33
+Vgs2 at 85 C (mV)                          197       144       96
+Head unit 1.5 um / 6 um: Vsg (mV)          675       624       570
+Head unit gm/I (1/V)                       6.7       6.7       6.8
+=========================================  ========  ========  ========
+
 Operating point
 ---------------
 

@@ -49,10 +49,11 @@ its fix and the test or run that covers it. Runs named ``signoff sim`` use
                                                                                                                 start stays dead at 0.2 mV, and the bench's
                                                                                                                 trim search stops on a dead operating point
 13  One-pole core loop under 300 kHz gives about      medium    Crossover moved to about 1.5 MHz (0.2 pF with   ``psrr_10k`` at every corner; ``loops``
-    30 dB of PSRR at 10 kHz                                     245 kOhm), 41 to 45 dB of loop gain at 10 kHz   prints ``gain_error_amp_10k_db``. With the
+    30 dB of PSRR at 10 kHz                                     245 kOhm), 41 to 45 dB of loop gain at 10 kHz   row ``core_loop_gain_10k`` (36 dB). With the
                                                                                                                 first 1.35 pF: 25 to 29 dB of loop gain,
                                                                                                                 PSRR 26 to 28 dB, as the case predicted
-14  A trim in R1 cannot give +-9% range with 0.8%     medium    Trim moved to a series leg above a fixed R1;    Code table at tt (32 operating points):
-    steps around its centre                                     steps 0.8% to 1.1%, range -15% to +15% at tt,   255 to 344 mV; nearest-code search in
-                                                                search picks the nearer code                    ``trim``
+14  A trim in R1 cannot give +-9% range with 0.8%     medium    Trim moved to a series leg above a fixed R1;    Own row ``trim_step`` (1.2%) at every corner;
+    steps around its centre                                     steps 0.8% to 1.1%, range -15% to +15% at tt,   code table at tt (32 operating points):
+                                                                search picks the nearer code                    255 to 344 mV; nearest-code search in
+                                                                                                                ``trim``
 ==  ================================================  ========  ==============================================  ===========================================

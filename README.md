@@ -67,6 +67,8 @@ samples at each corner.
 | resistor share of sigma | at most 1.0 mV | 0.29 mV | tt | met |
 | integrated noise, 10 Hz to 100 kHz (stretch) | at most 60 uV | 133.4 uV | tt | missed |
 | model against transistors | at most 2 mV | no model yet | | pending |
+| own row: largest trim step at the trim point | at most 1.2% | 1.05% | fast | met |
+| own row: core-loop gain at 10 kHz | at least 36 dB | 41.3 dB | slow | met |
 
 The verdict of that run is SIGNOFF OPEN: every failing item stands in
 signoff/pending with its figure. The untrimmed spread is the main open
