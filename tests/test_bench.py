@@ -90,3 +90,21 @@ def test_run_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(RuntimeError):
         bench.Run.from_environment()
+
+
+def test_largest_step_uses_both_neighbours():
+    from benches import trim as trim_bench
+    from satref.trim import TrimResult
+
+    result = TrimResult(18, 0.300, 0.300, [(17, 0.297), (18, 0.300), (19, 0.3036)])
+    assert trim_bench.largest_step_pct(None, result) == pytest.approx(1.2)
+    result = TrimResult(18, 0.300, 0.300, [(17, 0.2964), (18, 0.300), (19, 0.303)])
+    assert trim_bench.largest_step_pct(None, result) == pytest.approx(1.2)
+
+
+def test_largest_step_at_the_end_code():
+    from benches import trim as trim_bench
+    from satref.trim import TrimResult
+
+    result = TrimResult(31, 0.344, 0.300, [(0, 0.255), (30, 0.340), (31, 0.344)])
+    assert trim_bench.largest_step_pct(None, result) == pytest.approx(0.4 / 34.4 * 100)
