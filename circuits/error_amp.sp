@@ -7,16 +7,16 @@ xmin1 o1 inp s vdd sg13_lv_pmos w=8u l=5u         ; 40 um2 for offset, weak inve
 xmin2 d2 inn s vdd sg13_lv_pmos w=8u l=5u
 
 * mirror load, diode on the inn side so out follows inp
-xml1 o1 d2 vss vss sg13_lv_nmos w=1u l=8u         ; low gm/I keeps its offset share small
-xml2 d2 d2 vss vss sg13_lv_nmos w=1u l=8u
+xml1 o1 d2 vss vss sg13_lv_nmos w=1u l=32u        ; low gm/I keeps its offset share small
+xml2 d2 d2 vss vss sg13_lv_nmos w=1u l=32u
 
 * second stage
-xm2 out o1 vss vss sg13_lv_nmos w=4u l=8u         ; 4x the load device for 1 uA at zero offset
+xm2 out o1 vss vss sg13_lv_nmos w=4u l=32u        ; 4x the load device for 1 uA at zero offset
 xml out pb vdd vdd sg13_lv_pmos w=2u l=4u         ; 1 uA
 
 * Miller compensation with nulling resistor
 xrz o1 cz vss rppd w=0.5u l=480u                  ; 245 kOhm puts a left-half-plane zero near 3 MHz
-xcc cz out cap_cmim w=11.5u l=11.5u               ; 0.2 pF, crossover near 1.5 MHz
+xcc cz out cap_cmim w=11.5u l=11.5u               ; 0.2 pF, crossover near 1.2 MHz
 
 * estimated wire loads
 cwo1 o1 vss 10f

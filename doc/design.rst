@@ -99,7 +99,7 @@ V_C = V(X)               286 mV     M1, 4 um / 0.3 um
 V_P                      573 mV     RP = 355 kOhm, two head units into RP
 V(A)                     763 mV     RS = 250 kOhm, keeps MNc above 0.1 V at 85 C
 S                        370 mV     R2C = 321 kOhm, R2P = 809 kOhm, w = 0.72
-VREF                     300.4 mV   R1 = 3.5 MOhm, RT at code 18
+VREF                     299.9 mV   R1 = 3.5 MOhm, RT at code 18
 Supply current           8.9 uA     limit 10 uA
 =======================  =========  =========================================
 
@@ -125,7 +125,7 @@ Loops and start-up
 The core loop runs through the error amplifier (+Z, -X), the heads and the
 resistor split. Its dominant pole is the error amplifier's first stage with a
 0.2 pF Miller capacitor and a 245 kOhm nulling resistor, and it crosses over
-near 1.5 MHz with 59 to 74 degrees of margin. That leaves 41 to 45 dB of loop
+between 1.1 and 1.4 MHz with 94 to 103 degrees of margin. That leaves 41 to 44 dB of loop
 gain at 10 kHz, which the supply rejection rests on, because the Miller
 capacitor ties g to ground at high frequency and only the loop keeps the
 heads' current from following the ripple. The mirror loop runs through the

@@ -23,11 +23,13 @@ its fix and the test or run that covers it. Runs named ``signoff sim`` use
     enough at slow and fast-hot                                 narrow NMOS pair and wide PMOS load keep the    at ss, 1.1 V, 85 C before the resize:
                                                                 pair saturated with A near 0.85 V               V(Q) - V(A) = 28 mV, slow TC 193 ppm/C;
                                                                                                                 after it the slow TC is 67 ppm/C
-5   Ripple at 10 kHz reaches the heads' Vsg through   medium    Heads at gm/I near 7, second-stage load from    ``psrr_10k``: 42.1 dB worst (fast); ``loops``
+5   Ripple at 10 kHz reaches the heads' Vsg through   medium    Heads at gm/I near 7, second-stage load from    ``psrr_10k``: 42.7 dB worst (slow); ``loops``
     the Miller capacitor, PSRR below 30 dB                      pb, 0.2 pF Miller capacitor for 41 to 45 dB     prints ``gain_error_amp_10k_db``
                                                                 of core-loop gain at 10 kHz
-6   Untrimmed sigma over budget: gains of 1.8 to      medium    Per-group shares measured by the budget bench   ``budget_pair``, ``budget_amplifiers``,
-    2.7 from dVgs and offsets to VREF                                                                           ``budget_resistors``, ``untrimmed_spread``
+6   Untrimmed sigma over budget: gains of 1.8 to      medium    Per-device gains measured (M1 2.66, error-      ``budget_pair``, ``budget_amplifiers``,
+    2.7 from dVgs and offsets to VREF                           amplifier input 2.58); longer error-amplifier   ``budget_resistors``, ``untrimmed_spread``.
+                                                                load brought its share from 3.55 to 1.84 mV;    Pair share 11.49 mV and untrimmed spread
+                                                                the pair share is still open                    stay in signoff/pending
 7   Trim switches at the X end of R1 lose gate        medium    Switches sit near 0.3 V with W/L = 5; gate      Runs of all 32 codes, one operating point
     drive at slow, cold                                         area kept small against gate leakage            each: monotonic at tt, 1.2 V, 27 C (255 to
                                                                                                                 344 mV), at ff, 1.1 V, 85 C, and at ss, wcs,
@@ -48,7 +50,7 @@ its fix and the test or run that covers it. Runs named ``signoff sim`` use
     through the Miller capacitor                                and prints the worse error                      still settles at 300.2 mV, the live-rail
                                                                                                                 start stays dead at 0.2 mV, and the bench's
                                                                                                                 trim search stops on a dead operating point
-13  One-pole core loop under 300 kHz gives about      medium    Crossover moved to about 1.5 MHz (0.2 pF with   ``psrr_10k`` at every corner; ``loops``
+13  One-pole core loop under 300 kHz gives about      medium    Crossover moved to 1.1 to 1.4 MHz (0.2 pF with   ``psrr_10k`` at every corner; ``loops``
     30 dB of PSRR at 10 kHz                                     245 kOhm), 41 to 45 dB of loop gain at 10 kHz   row ``core_loop_gain_10k`` (36 dB). With the
                                                                                                                 first 1.35 pF: 25 to 29 dB of loop gain,
                                                                                                                 PSRR 26 to 28 dB, as the case predicted

@@ -49,26 +49,26 @@ samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| trimmed VREF at typical | 297 to 303 mV | 300.45 mV | tt | met |
-| trimmed VREF at every corner | 293.5 to 306.5 mV | 299.19 mV | fast | met |
-| trimmed VREF, mismatch, 1.1 V, 27 C | 297 to 303 mV | 288.59 mV (4 of 120 outside) | fast, sample 8 | pending |
-| untrimmed sigma/mean, 1.1 V, 27 C | at most 1.33% | 4.48% | fast | pending |
-| dead-rail start, error at -20 and 85 C, 1.1 V | at most 3% | 5.57% (2 of 240 outside) | slow, 85 C, sample 9 | pending |
-| TC after trim, -20 to 85 C | at most 200 ppm/C | 67.4 ppm/C | slow | met |
-| line regulation, 1.1 to 1.32 V | at most 2 %/V | 0.83 %/V | fast | met |
-| PSRR at 10 kHz, 1.1 V, 2 pF | at least 30 dB | 42.1 dB | fast | met |
-| PSRR at 10 kHz (stretch) | at least 40 dB | 42.1 dB | fast | met |
-| supply current, tt | at most 10 uA | 8.91 uA | tt | met |
-| settling after a 10 us ramp | at most 100 us | 17.6 us | slow | met |
-| phase margin, core loop | at least 50 deg | 59.3 deg | fast | met |
-| phase margin, mirror loop | at least 50 deg | 68.8 deg | fast | met |
-| pair and mirror share of sigma | at most 2.5 mV | 11.47 mV | tt | pending |
-| amplifier share of sigma | at most 2.0 mV | 3.56 mV | tt | pending |
+| trimmed VREF at typical | 297 to 303 mV | 299.94 mV | tt | met |
+| trimmed VREF at every corner | 293.5 to 306.5 mV | 298.72 mV | fast | met |
+| trimmed VREF, mismatch, 1.1 V, 27 C | 297 to 303 mV | 290.83 mV (4 of 120 outside) | fast, sample 8 | pending |
+| untrimmed sigma/mean, 1.1 V, 27 C | at most 1.33% | 4.20% | fast | pending |
+| dead-rail start, error at -20 and 85 C, 1.1 V | at most 3% | 4.02% (1 of 240 outside) | slow, 85 C, sample 9 | pending |
+| TC after trim, -20 to 85 C | at most 200 ppm/C | 66.6 ppm/C | slow | met |
+| line regulation, 1.1 to 1.32 V | at most 2 %/V | 0.44 %/V | slow | met |
+| PSRR at 10 kHz, 1.1 V, 2 pF | at least 30 dB | 42.7 dB | slow | met |
+| PSRR at 10 kHz (stretch) | at least 40 dB | 42.7 dB | slow | met |
+| supply current, tt | at most 10 uA | 8.88 uA | tt | met |
+| settling after a 10 us ramp | at most 100 us | 18.3 us | slow | met |
+| phase margin, core loop | at least 50 deg | 94.2 deg | fast | met |
+| phase margin, mirror loop | at least 50 deg | 69.3 deg | fast | met |
+| pair and mirror share of sigma | at most 2.5 mV | 11.49 mV | tt | pending |
+| amplifier share of sigma | at most 2.0 mV | 1.84 mV | tt | met |
 | resistor share of sigma | at most 1.0 mV | 0.29 mV | tt | met |
-| integrated noise, 10 Hz to 100 kHz (stretch) | at most 60 uV | 133.4 uV | tt | missed |
+| integrated noise, 10 Hz to 100 kHz (stretch) | at most 60 uV | 126.1 uV | tt | missed |
 | model against transistors | at most 2 mV | no model yet | | pending |
 | own row: largest trim step at the trim point | at most 1.2% | 1.05% | fast | met |
-| own row: core-loop gain at 10 kHz | at least 36 dB | 41.3 dB | slow | met |
+| own row: core-loop gain at 10 kHz | at least 36 dB | 41.0 dB | slow | met |
 
 The verdict of that run is SIGNOFF OPEN: every failing item stands in
 signoff/pending with its figure. The untrimmed spread is the main open
