@@ -73,7 +73,7 @@ samples at each corner.
 The verdict of that run is SIGNOFF OPEN: every failing item stands in
 signoff/pending with its figure. The untrimmed spread is the main open
 problem, and doc/error_budget.rst explains it. The whole of `.ci/run` on a
-fresh clone took 4 min 5 s on 8 cores (30 CPU minutes), nearly all of it the
+fresh clone took 4 min 17 s on 8 cores (31 CPU minutes), nearly all of it the
 `signoff run`.
 
 ![VREF over temperature](doc/vref_temperature.png)
