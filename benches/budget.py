@@ -1,4 +1,4 @@
-"""Output shares of one mismatch sample, one device group at a time."""
+"""Output deviation from each device group's mismatch, one group at a time."""
 
 import re
 
