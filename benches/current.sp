@@ -14,28 +14,13 @@ save vin xdut.x xdut.z xdut.g vsup#branch
 tran 0.1u 200u
 meas tran supply_avg avg i(vsup) from=180u to=200u
 
-* live-state check on the last sample
-let final_index = length(time) - 1
-let loop_mv = abs(v(xdut.z)[final_index] - v(xdut.x)[final_index]) * 1e3
-let headroom = v(vin)[final_index] - v(xdut.g)[final_index]
-let supply_ua = -supply_avg * 1e6
-if loop_mv gt 5
-  echo "not the live state at the end: core loop open, V(Z) - V(X) is $&loop_mv mV"
-  set dead
-end
-if headroom lt 0.25
-  echo "not the live state at the end: head gate only $&headroom V below the supply"
-  set dead
-end
-if supply_ua le 3 or supply_ua ge 30
-  echo "not the live state at the end: supply current $&supply_ua uA"
-  set dead
-end
+set where = "at the end"
+.include benches/live_state.inc
 
 if $?dead
   echo "no current figure"
 else
-  let idd_ua = supply_ua
+  let idd_ua = -supply_avg * 1e6
   print idd_ua
 end
 .endc

@@ -18,21 +18,8 @@ alter vsup dc = 1.1
 alter vtrim1 dc = 1.1
 alter vtrim4 dc = 1.1
 op
-let loop_mv = abs(v(xdut.z) - v(xdut.x)) * 1e3
-let headroom = v(vin) - v(xdut.g)
-let supply_ua = -i(vsup) * 1e6
-if loop_mv gt 5
-  echo "not the live state at 1.1 V: core loop open, V(Z) - V(X) is $&loop_mv mV"
-  set dead
-end
-if headroom lt 0.25
-  echo "not the live state at 1.1 V: head gate only $&headroom V below the supply"
-  set dead
-end
-if supply_ua le 3 or supply_ua ge 30
-  echo "not the live state at 1.1 V: supply current $&supply_ua uA"
-  set dead
-end
+set where = "at 1.1 V"
+.include benches/live_state.inc
 let vout = v(vref)
 set low = $curplot
 
@@ -41,21 +28,8 @@ alter vsup dc = 1.32
 alter vtrim1 dc = 1.32
 alter vtrim4 dc = 1.32
 op
-let loop_mv = abs(v(xdut.z) - v(xdut.x)) * 1e3
-let headroom = v(vin) - v(xdut.g)
-let supply_ua = -i(vsup) * 1e6
-if loop_mv gt 5
-  echo "not the live state at 1.32 V: core loop open, V(Z) - V(X) is $&loop_mv mV"
-  set dead
-end
-if headroom lt 0.25
-  echo "not the live state at 1.32 V: head gate only $&headroom V below the supply"
-  set dead
-end
-if supply_ua le 3 or supply_ua ge 30
-  echo "not the live state at 1.32 V: supply current $&supply_ua uA"
-  set dead
-end
+set where = "at 1.32 V"
+.include benches/live_state.inc
 
 if $?dead
   echo "no regulation figure"

@@ -9,12 +9,12 @@ rsup vin vdd 10
 * placed here with the nets of circuits/satref.sp, and each amplifier output
 * reaches its gate through a break. The break sources are zero at DC, so the
 * operating point is that of the closed loops.
-xcore vdd 0 g a x z y nb pb core
+xcore vdd 0 g a x z y q nb pb core
 xea vdd 0 z x g_return pb error_amp
 xba vdd 0 q a cg_return nb bias_ota
-xpt vdd 0 g cg q p ptat_mirror
+xpt 0 cg q p ptat_mirror
 xdiv 0 x p vref trim0 trim1 trim2 trim3 trim4 divider
-xsu vdd 0 g startup
+xsu vdd 0 g pb startup
 cload vref 0 2p
 
 * core loop break, error amplifier output to g
@@ -30,16 +30,14 @@ vforward_cg cg_forward cg dc 0
 iinject_cg 0 cg_inject dc 0 ac 0
 
 .control
-save g z x vdd vsup#branch
+save vin g z x vsup#branch
 op
 
-* live-state check
-let loop_mv = abs(v(z) - v(x)) * 1e3
-let headroom = v(vdd) - v(g)
-let supply_ua = -i(vsup) * 1e6
-echo "operating point: V(Z) - V(X) $&loop_mv mV, VDD - V(G) $&headroom V, supply $&supply_ua uA"
-if (loop_mv ge 5) or (headroom le 0.25)
-  echo "not the live state, no loop gain"
+set where = "at the operating point"
+set probe_prefix = ""
+.include benches/live_state.inc
+if $?dead
+  echo "no loop gain"
   quit 1
 end
 

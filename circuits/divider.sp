@@ -7,7 +7,7 @@ xr2p ptat n vss rppd w=0.5u l=1587u             ; 809 kOhm
 
 * trimmed leg from n to out; each segment is shorted by its switch,
 * so the output rises with the code in steps of 0.8 to 1.1%
-xrt n n4 vss rppd w=0.5u l=20u
+xrt n n4 vss rppd w=0.5u l=192u
 xrt4 n4 n3 vss rppd w=0.5u l=1348.8u
 xrt3 n3 n2 vss rppd w=0.5u l=674.4u
 xrt2 n2 n1 vss rppd w=0.5u l=337.2u

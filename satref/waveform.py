@@ -1,4 +1,6 @@
-"""Transient measurements: settling time and window averages."""
+"""Transient measurements on ngspice wrdata records."""
+
+from pathlib import Path
 
 import numpy as np
 
@@ -53,21 +55,66 @@ def settling_time(time, values, tol, final=None, start=0.0):
     return float(max(exit_time, start) - start)
 
 
-def window_average(time, values, window):
-    """Return the trapezoid average of values over the last window of the record.
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    The window start is interpolated. Raises ValueError on window <= 0, a
-    window longer than the record, non-monotonic time or non-finite samples.
+    Returns a dict of arrays keyed by the header names, which must be exactly
+    names. Raises FileNotFoundError on a missing file and ValueError on an
+    empty file, other columns, rows of unequal length or non-finite samples.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; the deck did not finish its analysis")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise ValueError(f"{path} holds fewer than two samples")
+    header = lines[0].split()
+    if header != list(names):
+        raise ValueError(f"{path}: columns {header}, expected {list(names)}")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as failure:
+        raise ValueError(f"{path}: {failure}") from None
+    if data.shape[1] != len(names):
+        raise ValueError(f"{path}: {data.shape[1]} columns, expected {len(names)}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite samples")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def window_extremes(time, values, window):
+    """Lowest and highest value over the last window of the record.
+
+    Raises ValueError on window <= 0, a window longer than the record or
+    fewer than two samples inside it.
     """
     time, values = _trace(time, values)
     if not window > 0:
         raise ValueError(f"window must be positive: {window}")
-    t_start = time[-1] - window
-    if t_start < time[0]:
+    start = time[-1] - window
+    if start < time[0]:
         raise ValueError(f"window {window:.6g} is longer than the record {time[-1] - time[0]:.6g}")
+    inside = values[time >= start]
+    if inside.size < 2:
+        raise ValueError(f"only {inside.size} sample in the last {window:.6g}")
+    return float(inside.min()), float(inside.max())
 
-    keep = time > t_start
-    window_time = np.concatenate(([t_start], time[keep]))
-    window_values = np.concatenate(([np.interp(t_start, time, values)], values[keep]))
-    area = np.sum(np.diff(window_time) * (window_values[1:] + window_values[:-1]) / 2)
-    return float(area / window)
+
+def count_pulses(time, values, low, high):
+    """Number of times the waveform rises above high after being below low.
+
+    The two thresholds give hysteresis, so noise around one level is not
+    counted. A record that starts above high counts that as one pulse.
+    Raises ValueError unless low < high.
+    """
+    time, values = _trace(time, values)
+    if not low < high:
+        raise ValueError(f"thresholds must rise: low {low}, high {high}")
+    pulses, armed = 0, True
+    for value in values:
+        if armed and value > high:
+            pulses += 1
+            armed = False
+        elif value < low:
+            armed = True
+    return pulses
