@@ -57,10 +57,15 @@ def test_testbench_ramp_and_unknown_supply():
 
 
 NETLIST = """\
-.subckt core vdd vss g a x z y nb pb
+.subckt pair_unit d g s b
+xl1 d g n1 b sg13_lv_nmos w=20u l=0.3u ng=5
+.ends pair_unit
+.subckt core vdd vss g a x z y q nb pb
 xmp1a a g vdd vdd sg13_lv_pmos w=1.5u l=6u
+xmpda vdd vdd vdd vdd sg13_lv_pmos w=1.5u l=6u
 xrs1 a x vss rppd w=1u l=980u
-xm1 x x vss vss sg13_lv_nmos w=4u l=0.3u
+xm1 x x vss vss pair_unit
+X12 xm1_n1 x vss vss sg13_lv_nmos ad=0.68p w=4u l=0.3u
 xmnb nb nb vss vss sg13_lv_nmos w=1u l=4u
 cwa a vss 10f
 .ends core
@@ -68,22 +73,35 @@ cwa a vss 10f
 xmin1 o1 inp s vdd sg13_lv_pmos w=8u l=5u
 xcc cz out cap_cmim w=11.5u l=11.5u
 .ends error_amp
-.subckt startup vdd vss g
+.subckt startup vdd vss g pb
 xms s g vdd vdd sg13_lv_pmos w=0.5u l=6u
 .ends startup
 """
 
 
 def test_budget_groups_each_device():
-    tagged = budget.tag_netlist(NETLIST).splitlines()
+    text, counts = budget.tag_netlist(NETLIST)
+    tagged = text.splitlines()
     assert tagged[1].endswith("mm_ok={mm_pair}")
-    assert tagged[2].endswith("mm_ok={mm_resistor}")
-    assert tagged[3].endswith("mm_ok={mm_pair}")
-    assert tagged[4].endswith("mm_ok={mm_rest}")
-    assert tagged[5] == "cwa a vss 10f"
-    assert tagged[8].endswith("mm_ok={mm_amp}")
-    assert tagged[9] == "xcc cz out cap_cmim w=11.5u l=11.5u"
-    assert tagged[12].endswith("mm_ok={mm_rest}")
+    assert tagged[4].endswith("mm_ok={mm_pair}")
+    assert tagged[5].endswith("mm_ok={mm_rest}")
+    assert tagged[6].endswith("mm_ok={mm_resistor}")
+    assert tagged[7] == "xm1 x x vss vss pair_unit"
+    assert tagged[8].endswith("mm_ok={mm_pair}")
+    assert tagged[9].endswith("mm_ok={mm_rest}")
+    assert tagged[10] == "cwa a vss 10f"
+    assert tagged[13].endswith("mm_ok={mm_amp}")
+    assert tagged[14] == "xcc cz out cap_cmim w=11.5u l=11.5u"
+    assert tagged[17].endswith("mm_ok={mm_rest}")
+    assert counts == {"pair": 3, "amp": 1, "resistor": 1, "rest": 3}
+
+
+def test_budget_gate_net_decides_in_the_core():
+    assert budget.group_of("core", "sg13_lv_nmos", ["y", "y", "vss", "vss"]) == "pair"
+    assert budget.group_of("core", "sg13_lv_nmos", ["pb", "nb", "vss", "vss"]) == "rest"
+    assert budget.group_of("core", "sg13_lv_pmos", ["q", "g", "vdd", "vdd"]) == "pair"
+    assert budget.group_of("core", "sg13_lv_pmos", ["pb", "pb", "vdd", "vdd"]) == "rest"
+    assert budget.group_of("startup", "sg13_lv_pmos", ["s", "g", "vdd", "vdd"]) == "rest"
 
 
 def test_run_outside_signoff_fails(monkeypatch):
