@@ -4,7 +4,7 @@ from satref import bench, ngspice, waveform
 
 STOP = 150e-6
 WINDOW = 10e-6
-PROBES = ["v(vref)", "v(xdut.g)", "v(xdut.a)", "v(xdut.xsu.h)"]
+PROBES = ["v(vref)", "v(xdut.g)", "v(xdut.a)", "v(xdut.xsu.h)", "v(vdd)", "i(vsup)"]
 
 
 def start(run, code, case, supply, extra):
@@ -34,6 +34,8 @@ def report(case, record, vdd, trimmed):
     print(f"{case}_vg_min = {record['v(xdut.g)'].min():.4f}")
     print(f"{case}_va_max = {record['v(xdut.a)'].max():.4f}")
     print(f"{case}_firings = {firings}")
+    print(f"{case}_vsd_mp1_mv = {(record['v(vdd)'][-1] - record['v(xdut.a)'][-1]) * 1e3:.1f}")
+    print(f"{case}_idd_ua = {-record['i(vsup)'][-1] * 1e6:.3f}")
     return error
 
 

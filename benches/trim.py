@@ -19,10 +19,16 @@ def main():
     run = bench.Run.from_environment()
     result = bench.trimmed_code(run)
     step = largest_step_pct(run, result)
-    vout = bench.operating_point(run, result.code, run.vdd, run.temp, "trimmed")
+    trimmed = bench.checked_figures(bench.operating_deck(run, result.code, run.vdd, run.temp), run, "trimmed", run.vdd)
     print(f"code = {result.code}")
     print(f"step_pct = {step:.4f}")
-    print(f"vout_mv = {vout * 1e3:.4f}")
+    print(f"vout_mv = {trimmed['vref'] * 1e3:.4f}")
+
+    # headroom of the trimmed part at the run's supply and temperature
+    print(f"vsd_mp1_mv = {(trimmed['vdd'] - trimmed['va']) * 1e3:.1f}")
+    print(f"vq_minus_va_mv = {(trimmed['vq'] - trimmed['va']) * 1e3:.2f}")
+    print(f"vgs2_mv = {trimmed['vy'] * 1e3:.1f}")
+    print(f"vx_mv = {trimmed['vx'] * 1e3:.1f}")
 
 
 if __name__ == "__main__":

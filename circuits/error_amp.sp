@@ -3,12 +3,12 @@
 
 * tail and input pair
 xmt s pb vdd vdd sg13_lv_pmos w=1u l=4u           ; 0.5 uA from the pb diode
-xmin1 o1 inp s vdd sg13_lv_pmos w=8u l=5u         ; 40 um2 for offset, weak inversion for gm
-xmin2 d2 inn s vdd sg13_lv_pmos w=8u l=5u
+xmin1 o1 inp s vdd sg13_lv_pmos w=8u l=5u ng=2    ; 40 um2 for offset, weak inversion for gm
+xmin2 d2 inn s vdd sg13_lv_pmos w=8u l=5u ng=2
 
 * mirror load, diode on the inn side so out follows inp
-xml1 o1 d2 vss vss sg13_lv_nmos w=1u l=32u        ; low gm/I keeps its offset share small
-xml2 d2 d2 vss vss sg13_lv_nmos w=1u l=32u
+xml1 o1 d2 vss vss sg13_lv_nmos w=1u l=32u ng=2   ; low gm/I keeps its offset share small
+xml2 d2 d2 vss vss sg13_lv_nmos w=1u l=32u ng=2
 
 * second stage
 xm2 out o1 vss vss sg13_lv_nmos w=4u l=32u        ; 4x the load device for 1 uA at zero offset
@@ -17,8 +17,4 @@ xml out pb vdd vdd sg13_lv_pmos w=2u l=4u         ; 1 uA
 * Miller compensation with nulling resistor
 xrz o1 cz vss rppd w=0.5u l=480u                  ; 245 kOhm puts a left-half-plane zero near 3 MHz
 xcc cz out cap_cmim w=11.5u l=11.5u               ; 0.2 pF, crossover near 1.2 MHz
-
-* estimated wire loads
-cwo1 o1 vss 10f
-cwout out vss 10f
 .ends error_amp

@@ -85,23 +85,32 @@ def testbench(run, code, vdd, supply="dc", netlist=None, extra=()):
     return lines
 
 
-PROBES = ["let vref = v(vref)", "let vx = v(xdut.x)", "let vz = v(xdut.z)",
-          "let vg = v(xdut.g)", "let idd = i(vsup)", "print vref vx vz vg idd"]
+PROBES = {"vref": "v(vref)", "vx": "v(xdut.x)", "vz": "v(xdut.z)", "vg": "v(xdut.g)", "idd": "i(vsup)",
+          "vdd": "v(vdd)", "va": "v(xdut.a)", "vq": "v(xdut.q)", "vy": "v(xdut.y)"}
+
+
+def checked_figures(deck, run, name, vdd):
+    """Run a deck whose control block ends in an op, check the state, return its probes."""
+    end = deck.index(".endc")
+    probes = [f"let {key} = {vector}" for key, vector in PROBES.items()] + ["print " + " ".join(PROBES)]
+    deck = deck[:end] + probes + deck[end:]
+    figures = ngspice.run("\n".join(deck) + "\n", run.folder, name, list(PROBES))
+    check(figures, vdd, name)
+    return figures
 
 
 def checked_output(deck, run, name, vdd):
-    """Run a deck whose control block ends in an op, check the state, return VREF."""
-    end = deck.index(".endc")
-    deck = deck[:end] + PROBES + deck[end:]
-    figures = ngspice.run("\n".join(deck) + "\n", run.folder, name, ["vref", "vx", "vz", "vg", "idd"])
-    check(figures, vdd, name)
-    return figures["vref"]
+    """VREF of a checked operating point deck."""
+    return checked_figures(deck, run, name, vdd)["vref"]
+
+
+def operating_deck(run, code, vdd, temp):
+    return testbench(run, code, vdd) + [".control", f"option temp={temp}", "op", ".endc", ".end"]
 
 
 def operating_point(run, code, vdd, temp, name):
     """Output voltage of a checked operating point, in volts."""
-    deck = testbench(run, code, vdd) + [".control", f"option temp={temp}", "op", ".endc", ".end"]
-    return checked_output(deck, run, name, vdd)
+    return checked_output(operating_deck(run, code, vdd, temp), run, name, vdd)
 
 
 def check(figures, vdd, name):
