@@ -29,6 +29,8 @@ xmpdb vdd vdd vdd vdd sg13_lv_pmos w=1.5u l=6u
 xrs1 a x vss rppd w=1u l=980u                   ; 250 kOhm lifts A so MNc keeps Vds at 85 C
 xrs2 a z vss rppd w=1u l=980u
 xrb z y vss rppd w=1u l=157u                    ; dVgs / RB sets 1.8 uA per branch
+xrda vss vss vss rppd w=1u l=70u                ; segment array end dummies
+xrdb vss vss vss rppd w=1u l=78.5u
 
 * pair: M1 one composite unit, M2 eight
 xm1 x x vss vss pair_unit
@@ -40,17 +42,12 @@ xm2e y y vss vss pair_unit
 xm2f y y vss vss pair_unit
 xm2g y y vss vss pair_unit
 xm2h y y vss vss pair_unit
+xmdr vss vss vss vss sg13_lv_nmos w=136u l=0.3u ng=34  ; dummy rows above and below the array
+xmde vss vss vss vss sg13_lv_nmos w=120u l=0.3u ng=30  ; edge fingers at both ends of every row
 
 * bias leg: nb for the bias amplifier tail, pb for the error amplifier
 xmnb nb nb vss vss sg13_lv_nmos w=1u l=4u
 xmnb2 pb nb vss vss sg13_lv_nmos w=1u l=4u
 xmpb pb pb vdd vdd sg13_lv_pmos w=1u l=4u
 
-* estimated wire loads
-cwa a vss 10f
-cwx x vss 20f
-cwz z vss 10f
-cwy y vss 40f
-cwg g vss 10f
-cwq q vss 10f
 .ends core
