@@ -64,8 +64,7 @@ def main():
 
     def output(case, kept):
         params = " ".join(f"mm_{name}={int(name in kept)}" for name in GROUPS)
-        deck = bench.testbench(run, bench.DESIGN_CODE, run.vdd, netlist=tagged, extra=[f".param {params}"])
-        deck += [".control", "op", ".endc", ".end"]
+        deck = bench.operating_deck(run, bench.DESIGN_CODE, run.vdd, run.temp, netlist=tagged, extra=[f".param {params}"])
         return bench.checked_output(deck, run, case, run.vdd)
 
     nominal = output("none", [])

@@ -17,6 +17,9 @@ xdiv 0 x p vref trim0 trim1 trim2 trim3 trim4 divider
 xsu vdd 0 g pb startup
 cload vref 0 2p
 
+* live-state guess for the operating point, used as in benches/nodeset.inc
+.nodeset v(g)=0.55 v(a)=0.77 v(x)=0.3 v(z)=0.3 v(y)=0.22 v(q)=0.77 v(p)=0.57 v(cg)=0.8 v(nb)=0.35 v(pb)=0.6
+
 * core loop break, error amplifier output to g
 vreturn_g g_return g_inject dc 0
 vinject_g g_forward g_inject dc 0 ac 0
@@ -31,6 +34,7 @@ iinject_cg 0 cg_inject dc 0 ac 0
 
 .control
 save vin g z x vsup#branch
+optran 1 0 0 0.1u 100u 10u
 op
 
 set where = "at the operating point"
@@ -46,21 +50,26 @@ save g_forward g_inject cg_forward cg_inject vforward_g#branch vreturn_g#branch 
 set wr_singlescale
 set wr_vecnames
 
+reset
+optran 1 0 0 0.1u 100u 10u
 alter vinject_g acmag=1
 ac dec 20 1 1g
 wrdata error_amp_voltage.txt v(g_forward) v(g_inject)
-alter vinject_g acmag=0
 
+reset
+optran 1 0 0 0.1u 100u 10u
 alter iinject_g acmag=1
 ac dec 20 1 1g
 wrdata error_amp_current.txt i(vforward_g) i(vreturn_g)
-alter iinject_g acmag=0
 
+reset
+optran 1 0 0 0.1u 100u 10u
 alter vinject_cg acmag=1
 ac dec 20 1 1g
 wrdata bias_amp_voltage.txt v(cg_forward) v(cg_inject)
-alter vinject_cg acmag=0
 
+reset
+optran 1 0 0 0.1u 100u 10u
 alter iinject_cg acmag=1
 ac dec 20 1 1g
 wrdata bias_amp_current.txt i(vforward_cg) i(vreturn_cg)

@@ -8,9 +8,11 @@ rsup vin vdd 10
 
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 satref
 cload vref 0 2p
+.include benches/nodeset.inc
 
 .control
 save vin vref xdut.x xdut.z xdut.g vsup#branch
+optran 1 0 0 0.1u 100u 10u
 op
 
 set where = "at the operating point"
@@ -21,6 +23,8 @@ if $?dead
   echo "no noise figure"
 else
   delete all
+  reset
+  optran 1 0 0 0.1u 100u 10u
   noise v(vref) vsup dec 20 10 100k
   let noise_uvrms = onoise_total * 1e6
   print noise_uvrms

@@ -8,9 +8,11 @@ rsup vin vdd 10
 
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 satref
 cload vref 0 2p
+.include benches/nodeset.inc
 
 .control
 save vin vref xdut.x xdut.z xdut.g vsup#branch
+optran 1 0 0 0.1u 100u 10u
 op
 
 set where = "at the operating point"
@@ -19,6 +21,8 @@ set where = "at the operating point"
 if $?dead
   echo "no rejection figures"
 else
+  reset
+  optran 1 0 0 0.1u 100u 10u
   save vref
   ac dec 20 100 1meg
   meas ac gain_1k find vdb(vref) at=1k

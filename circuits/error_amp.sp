@@ -3,8 +3,8 @@
 
 * tail and input pair
 xmt s pb vdd vdd sg13_lv_pmos w=1u l=4u           ; 0.5 uA from the pb diode
-xmin1 o1 inp s vdd sg13_lv_pmos w=8u l=5u ng=2    ; 40 um2 for offset, weak inversion for gm
-xmin2 d2 inn s vdd sg13_lv_pmos w=8u l=5u ng=2
+xmin1 o1 inp s vdd sg13_lv_pmos w=16u l=5u ng=2   ; 80 um2 for offset, weak inversion for gm
+xmin2 d2 inn s vdd sg13_lv_pmos w=16u l=5u ng=2
 
 * mirror load, diode on the inn side so out follows inp
 xml1 o1 d2 vss vss sg13_lv_nmos w=1u l=32u ng=2   ; low gm/I keeps its offset share small

@@ -3,7 +3,7 @@
 from layout.kit import Tracks, box, boxes, device, gate_contact, label, strap, tap_row, tie_gate, via, wire
 
 # device sizes, each pair and mirror device drawn as two halves in parallel
-PAIR = {"w": "4u", "l": "5u"}
+PAIR = {"w": "8u", "l": "5u"}
 TAIL = {"w": "1u", "l": "4u"}
 LOAD = {"w": "2u", "l": "4u"}
 MIRROR = {"w": "0.5u", "l": "32u"}
@@ -15,9 +15,10 @@ CAPACITOR = {"w": "11.5u", "l": "11.5u"}
 NMOS_X = 5.0
 PMOS_X = 5.0
 PITCH = 7.0
-PAIR_ROW1_Y = 19.8
-PAIR_ROW2_Y = 28.4
-NTAP_Y = 36.8
+PAIR_ROW1_Y = 16.4
+PAIR_ROW2_Y = 29.0
+NTAP_Y = 37.8
+SIDE_TIES = (3.2, 38.7)  # under the risers and under the Metal2 columns
 RESISTOR_X = 41.5
 RESISTOR_Y = 4.03  # lower heads level with the low ml1 drain
 CAPACITOR_X = 42.1
@@ -31,12 +32,14 @@ MIRROR_GATE = 5.6
 # Metal2 columns right of the NMOS stack, rising to the pair
 COLUMN = {"o1": 38.5, "d2": 39.3, "out": 40.1}
 
-# Metal2 tracks: below pair row 1, between the rows, above row 2
-# The low d2 track passes over the o1 column's x, so it must lie above the low o1
-# track, where that column ends.
-LOW = {"o1": 16.2, "d2": 17.0, "s": 17.8, "vdd": 18.6}
-MIDDLE = {"pb": 25.3, "inp": 26.1, "inn": 26.9}
-HIGH = {"s": 33.4, "o1": 34.2, "d2": 35.0, "out": 35.8}
+# Metal2 tracks: across pair row 1, between the rows, across row 2 (out only over the load)
+# The source and drain tracks run over the pair rather than beside it, which keeps
+# the cell within its area. They cross all four quad columns, so every half sees
+# the same metal above its gate. The row 1 d2 track passes over the o1 column's x,
+# so it must lie above the row 1 o1 track, where that column ends.
+ROW1 = {"vdd": 17.2, "s": 18.0, "o1": 18.8, "d2": 19.6}
+MIDDLE = {"pb": 25.9, "inp": 26.7, "inn": 27.5}
+ROW2 = {"d2": 34.6, "o1": 35.4, "s": 36.2, "out": 30.0}
 
 # Metal3 risers at the left edge join the tracks of one net
 RISER = {"vdd": 1.0, "s": 2.0, "o1": 3.0, "d2": 4.0}
@@ -51,6 +54,16 @@ def stub(cell, strip, x):
     wire(cell, "Metal1", [(strip.center().x, y), (x, y)], 0.2)
     via(cell, x, y, "Metal1", "Metal2")
     return y
+
+
+def pin(cell, tracks, net, strip, y):
+    """Join a contact strip to its net's Metal2 track at y, through Metal1 only where the strip stops short."""
+    x = strip.center().x
+    end = min(max(y, strip.bottom), strip.top)
+    if end != y:
+        wire(cell, "Metal1", [(x, end), (x, y)], 0.2)
+    via(cell, x, y, "Metal1", "Metal2")
+    tracks.add(net, y, x)
 
 
 def draw(layout):
@@ -106,14 +119,14 @@ def draw(layout):
         if gate == "dummy":
             (contact,) = gate_contact(cell, pmos, "top", 0.0)
             tie_gate(cell, source, contact)
-            tracks.land(cell, "vdd", source.center().x, source.top, LOW["vdd"])
-            tracks.land(cell, "vdd", drain_strip.center().x, drain_strip.top, LOW["vdd"])
+            pin(cell, tracks, "vdd", source, ROW1["vdd"])
+            pin(cell, tracks, "vdd", drain_strip, ROW1["vdd"])
             continue
         (contact,) = gate_contact(cell, pmos, "top", 0.5 if gate == "pb" else 0.25)
         source_net = "vdd" if gate == "pb" else "s"
         tracks.land(cell, gate, *contact, MIDDLE[gate])
-        tracks.land(cell, drain, drain_strip.center().x, drain_strip.top, LOW[drain])
-        tracks.land(cell, source_net, source.center().x, source.top, LOW[source_net])
+        pin(cell, tracks, drain, drain_strip, ROW1[drain])
+        pin(cell, tracks, source_net, source, ROW1[source_net])
 
     # pair row 2: dummy, inn, inp, dummy, second-stage load, gates facing row 1
     row2 = [("dummy", None), ("inn", "d2"), ("inp", "o1"), ("dummy", None), ("pb", "out")]
@@ -128,23 +141,27 @@ def draw(layout):
             continue
         (contact,) = gate_contact(cell, pmos, "bottom", 0.5 if gate == "pb" else 0.75)
         tracks.land(cell, gate, *contact, MIDDLE[gate])
-        tracks.land(cell, drain, drain_strip.center().x, drain_strip.bottom, HIGH[drain])
+        pin(cell, tracks, drain, drain_strip, ROW2[drain])
         if gate == "pb":
             strap(cell, source, VDD_RAIL)
         else:
-            tracks.land(cell, "s", source.center().x, source.bottom, HIGH["s"])
+            pin(cell, tracks, "s", source, ROW2["s"])
 
-    # well ties and the well
-    pmos_right = PMOS_X + PITCH * 4 + 4.68
-    tap_row(cell, PMOS_X, NTAP_Y, pmos_right - PMOS_X, well=True)
-    box(cell, "NWell", PMOS_X - 0.6, PAIR_ROW1_Y - 0.6, pmos_right + 0.6, NTAP_Y + 1.3)
+    # row 2 tracks out to the right dummy's drain strip
+    quad_right = PMOS_X + 3 * PITCH + 5.53
+    for net in ("s", "o1", "d2"):
+        tracks.add(net, ROW2[net], quad_right)
 
-    # Metal2 columns from the NMOS stack up to the pair's tracks
-    for net, y in (("o1", LOW["o1"]), ("d2", LOW["d2"]), ("out", HIGH["out"])):
-        reach[net].append(y)
-        tracks.add(net, y, COLUMN[net])
-    for net, x in COLUMN.items():
-        wire(cell, "Metal2", [(x, min(reach[net])), (x, max(reach[net]))], 0.3)
+    # well ties along the top and down both sides, and the well
+    # Row 1 lies more than 20 um below the top ties (LU.a), so ties also run down
+    # both sides of the well. They stop short of the top row, whose contacts would
+    # crowd theirs (Cnt.b), and join it on Metal1.
+    left, right = SIDE_TIES
+    tap_row(cell, left, NTAP_Y, right + 1.0 - left, well=True)
+    for x in SIDE_TIES:
+        tap_row(cell, x, PAIR_ROW1_Y, 1.0, well=True, height=NTAP_Y - 0.4 - PAIR_ROW1_Y)
+        wire(cell, "Metal1", [(x + 0.5, NTAP_Y - 0.5), (x + 0.5, NTAP_Y + 0.5)], 0.84)
+    box(cell, "NWell", left - 0.3, PAIR_ROW1_Y - 0.6, right + 1.3, NTAP_Y + 1.3)
 
     # Miller resistor segments in series from o1 to cz
     resistor = device(cell, "rppd", RESISTOR_X, RESISTOR_Y, **RESISTOR)
@@ -162,6 +179,14 @@ def draw(layout):
     wire(cell, "Metal2", [(cz_end.x, cz_end.y), (cz_end.x, plate_y), (top_x, plate_y)], 0.3)
     via(cell, top_x, plate_y, "Metal2", "TopMetal1")
     wire(cell, "TopMetal1", [(top_x, plate_y), (CAPACITOR_X + 9.0, plate_y)], 1.64)
+    reach["out"].append(plate_y)
+
+    # Metal2 columns from the NMOS stack up to the pair's tracks
+    for net, y in (("o1", ROW1["o1"]), ("d2", ROW1["d2"]), ("out", ROW2["out"])):
+        reach[net].append(y)
+        tracks.add(net, y, COLUMN[net])
+    for net, x in COLUMN.items():
+        wire(cell, "Metal2", [(x, min(reach[net])), (x, max(reach[net]))], 0.3)
 
     # tracks and risers, vdd up to the well ties
     via(cell, RISER["vdd"], VDD_RAIL, "Metal1", "Metal2")
@@ -174,6 +199,6 @@ def draw(layout):
     label(cell, "Metal1", "vss", RESISTOR_X, RAIL)
     for net in ("inp", "inn"):
         label(cell, "Metal2", net, tracks.span(net, MIDDLE[net])[1], MIDDLE[net])
-    label(cell, "Metal2", "out", COLUMN["out"], HIGH["out"])
+    label(cell, "Metal2", "out", COLUMN["out"], ROW2["out"])
     label(cell, "Metal2", "pb", tracks.span("pb", MIDDLE["pb"])[1], MIDDLE["pb"])
     return cell

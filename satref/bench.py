@@ -6,7 +6,12 @@ from pathlib import Path
 
 from satref import ngspice, trim
 
-TOP = Path(__file__).resolve().parent.parent / "circuits" / "satref.sp"
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "satref.sp"
+
+# operating points start from a guess of the live state; transients never do
+NODESET = ROOT / "benches" / "nodeset.inc"
+OPTRAN = "optran 1 0 0 0.1u 100u 10u"
 
 # untrimmed design point: the code nearest 300 mV at tt, 1.2 V, 27 C
 DESIGN_CODE = 18
@@ -104,8 +109,10 @@ def checked_output(deck, run, name, vdd):
     return checked_figures(deck, run, name, vdd)["vref"]
 
 
-def operating_deck(run, code, vdd, temp):
-    return testbench(run, code, vdd) + [".control", f"option temp={temp}", "op", ".endc", ".end"]
+def operating_deck(run, code, vdd, temp, netlist=None, extra=()):
+    """An operating point at one temperature, from the live-state guess."""
+    lines = testbench(run, code, vdd, netlist=netlist, extra=[f".include {NODESET}", *extra])
+    return lines + [".control", f"option temp={temp}", OPTRAN, "op", ".endc", ".end"]
 
 
 def operating_point(run, code, vdd, temp, name):
