@@ -18,7 +18,8 @@ xsu vdd 0 g pb startup
 cload vref 0 2p
 
 * live-state guess for the operating point, used as in benches/nodeset.inc
-.nodeset v(g)=0.55 v(a)=0.77 v(x)=0.3 v(z)=0.3 v(y)=0.22 v(q)=0.77 v(p)=0.57 v(cg)=0.8 v(nb)=0.35 v(pb)=0.6
+.nodeset v(g)={vdd-0.635} v(a)=0.77 v(x)=0.3 v(z)=0.3 v(y)=0.22 v(q)=0.77 v(p)=0.57 v(cg)=0.8 v(nb)=0.35
++ v(pb)={vdd-0.57} v(xea.o1)=0.39 v(xba.d1)={vdd-0.39} v(xsu.s)={vdd-0.06} v(xsu.h)=0
 
 * core loop break, error amplifier output to g
 vreturn_g g_return g_inject dc 0

@@ -103,11 +103,54 @@ now holds the dead nodes with `.ic` during the initial operating point only.
 Headroom of high-current samples at 1.1 V, 85 C
 -----------------------------------------------
 
-Still open. Samples whose pair mismatch raises the core current drift at
+Closed by the composite pair. Samples whose pair mismatch raises the core current drift at
 85 C and 1.1 V. In tt sample 9 (trim code 6) V_P is 677 mV at 27 C against
 573 mV nominal, and at 85 C V(A) reaches 930 mV, so MP1 keeps only 170 mV of
 Vsd, the bias amplifier's output sits at 929 mV and V(Q) - V(A) grows to
 13 mV. Its output falls from 297.1 mV at 27 C to 288.0 mV at 85 C
 (388 ppm/C at 1.1 V). Wider heads (2.5 um / 6 um) only brought this to
 321 ppm/C in a trial run. A lower V_P with the divider re-tuned for it, or a
-smaller pair spread, is the fix to try next.
+smaller pair spread, was the fix to try next. With the composite pair the
+spread of the core current fell by about five times, and over 40 samples at
+each corner MP1 keeps at least 275 mV of Vsd at 1.1 V, 85 C (fast, end of the
+live-rail start).
+
+Start-up chatter with the composite pair
+----------------------------------------
+
+With the composite units the live-rail start at ss, 1.1 V, -20 C settled,
+but the injector fired 17 times in the first 8 us. When the injector pulled
+g from VDD to 0.2 V, the Miller capacitor drove the error amplifier's first
+stage (o1) to -0.3 V while its tail was still off, because pb only comes
+alive with the core. With o1 below the second stage's threshold, g was held
+by the second-stage load alone, and the injector and the load took turns
+until the first stage had integrated o1 back up. An injector leg into Y
+released by the same sense node, tried first, changed nothing (15 firings).
+The start-up cell now also pulls pb toward its live level while the core is
+dead, so the error amplifier is biased before g falls, and the injector is
+longer (0.3 um / 16 um). Every start at every corner now fires once.
+
+False operating points of the extracted netlist
+-----------------------------------------------
+
+With the core and both amplifiers extracted, a plain op at tt took 14 s and
+ended 1.8 mV low (298.65 mV at code 18). A transient started from that point
+drifted to 300.40 mV, the value that Newton finds in 0.6 s from a guess of
+the live state, so the gmin-stepped point was no equilibrium at all. At ss,
+1.1 V, -20 C the op instead stopped on a dead equilibrium (V(A) = 0.13 V,
+injector on), which a transient leaves within a few us. Operating points now
+start from a live-state guess with gmin and source stepping off, and fall
+back to a transient op behind a 10 us supply ramp. ngspice 45 leaves every
+source at zero after such a ramp, so each deck resets the circuit and
+repeats the optran command before a second analysis.
+
+Line regulation at ss, 1.32 V, -20 C
+------------------------------------
+
+On the extracted netlist neither Newton from the live-state guess nor the
+transient op found the live state at ss, 1.32 V, -20 C (the transient op
+ended with V(Z) - V(X) = 17 mV, and longer runs moved it further off), while a
+plain transient ramp settled there live at 324.05 mV. The line bench is now
+a transient: the supply ramps to 1.1 V, steps to 1.32 V, and VREF is
+averaged at the end of each plateau. At tt and fast it gives the same figure
+as the two operating points did (0.348 and 0.465 %/V).

@@ -111,7 +111,8 @@ def checked_output(deck, run, name, vdd):
 
 def operating_deck(run, code, vdd, temp, netlist=None, extra=()):
     """An operating point at one temperature, from the live-state guess."""
-    lines = testbench(run, code, vdd, netlist=netlist, extra=[f".include {NODESET}", *extra])
+    guess = [f".param vdd={vdd:g}", f".include {NODESET}"]
+    lines = testbench(run, code, vdd, netlist=netlist, extra=[*guess, *extra])
     return lines + [".control", f"option temp={temp}", OPTRAN, "op", ".endc", ".end"]
 
 
