@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from satref import loopgain
+from satref import loopgain, waveform
 
 # the deck's sweep, 1 Hz to 1 GHz at 20 points per decade
 POINTS = 181
@@ -22,23 +22,9 @@ LOOPS = [
 
 def read_complex(path, names):
     """Frequency and one complex array per name from a wrdata file with a single scale."""
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing; the deck did not finish its sweeps")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path} is empty")
-
-    header = lines[0].split()
-    expected = ["frequency"] + [name for name in names for _ in range(2)]
-    if header != expected:
-        raise ValueError(f"{path}: columns {header}, expected {expected}")
-
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape != (POINTS, len(expected)):
-        raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
-                         f"expected {POINTS} of {len(expected)}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite samples")
+    data = waveform.read_columns(path, ["frequency"] + [name for name in names for _ in range(2)])
+    if data.shape[0] != POINTS:
+        raise ValueError(f"{path}: {data.shape[0]} rows, expected {POINTS}")
 
     freq = data[:, 0]
     if not (np.isclose(freq[0], START_HZ) and np.isclose(freq[-1], STOP_HZ, rtol=1e-6)):

@@ -64,15 +64,55 @@ M1 (W/L, um)   V_C (mV)  dV_C/dT       alpha_P (ppm/K)  E (V)
 A long device in moderate inversion has a high V_C, but the beta multiplier
 then runs its current up like 1/mobility, and V_C stops falling with
 temperature. Long devices in weak inversion have a low intercept. Short
-devices keep both, at the cost of matching: M1 at 4 um / 0.3 um has
-1.2 um2 and a threshold sigma of 3.6 mV (A_VT = 3.9 mV um). We chose
-4 um / 0.3 um. At fixed current the corners shift V_C by +52 mV (ss) and
--48 mV (ff), more than the 30 mV first estimated, and at ff, 85 C, 1.1 V the
-in-circuit Vgs2 is 117 mV, below the 5 VT (154 mV) we want for M2 to stay
-saturated in weak inversion with margin.
+devices keep both, but a single 4 um / 0.3 um device has 1.2 um2 and a
+threshold sigma of 3.6 mV, which put 11.5 mV of pair share on the output.
+Wider fingers lower the threshold (a 20 um finger sits 26 mV below a 4 um one
+at the same current density), so the area has to come from more fingers of
+the same size.
 
-The chosen devices, measured alone (M1 and eight M2 units at 1.43 uA each,
-the head unit at 0.9 uA with Vsd = 0.6 V):
+Composite pair
+--------------
+
+Each unit of M1 and M2 is therefore a composite (pair_unit in the core
+netlist): five levels in series, each level one kit instance of five
+4 um / 0.3 um fingers (w = 20 um, ng = 5). A level carries the unit current
+in five fingers, and five levels in series divide the voltage, so the finger
+width, the current density and the halo of the single device are kept while
+the gate area grows 25 times to 30 um2. M1 is one unit and M2 eight, and the
+dummies are edge fingers and a dummy row above and below the 3 x 3 array.
+
+We checked the kit's mismatch draw on our own netlist (tt, 27 C, 40 instances
+of each in one operating point, each fed 1.8 uA, seed 7): the Vgs sigma was
+2.97 mV for the single device and 0.73 mV for the composite unit, with means
+of 280.5 mV and 291.8 mV. The kit draws an ng = 5 instance by its whole area,
+so the composite's sigma falls as 1/N, and N = 5 brings the pair share
+within its 2.5 mV budget (see the error budget). The larger dVgs of the
+composite (about 76 mV against 69 mV) was taken back by lengthening RB from
+150 um to 157 um, and the fixed segment of RT from 20 um to 192 um puts the
+untrimmed design point back at code 18.
+
+M2's Vds equals its Vgs. At ff, 1.1 V, 85 C (code 26) the in-circuit Vgs2 is
+120 mV, below the 5 VT (154 mV) that keeps a weak-inversion device saturated
+with margin. We measured the error this causes with the eight M2 drains
+lifted 0.1 V above their gates by a source in a test netlist (same trim
+code, schematic, fresh operating points from -20 to 85 C):
+
+=============================  ============  =====================
+Figure at ff, 1.1 V            As built      M2 drains + 0.1 V
+=============================  ============  =====================
+VREF at 27 C                   298.53 mV     301.04 mV
+VREF at 85 C                   297.55 mV     302.22 mV
+Drift from 27 to 85 C          -0.99 mV      +1.18 mV
+Box TC, -20 to 85 C            32.1 ppm/C    71.4 ppm/C
+=============================  ============  =====================
+
+The soft saturation of M2 bends the hot end down by about 2.2 mV against the
+saturated case, and the 27 C offset is removed by the trim. Both cases keep
+every row, so we leave the device as it is.
+
+The single 4 um / 0.3 um device, measured alone (M1 and eight M2 units at
+1.43 uA each, the head unit at 0.9 uA with Vsd = 0.6 V), before the
+composite:
 
 =========================================  ========  ========  ========
 Figure                                     ss        tt        ff
@@ -89,18 +129,20 @@ Head unit gm/I (1/V)                       6.7       6.7       6.8
 Operating point
 ---------------
 
-tt, 1.2 V, 27 C, code 18 (the untrimmed design point):
+tt, 1.2 V, 27 C, code 18 (the untrimmed design point), with the core and
+both amplifiers extracted:
 
 =======================  =========  =========================================
 Quantity                 Value      Set by
 =======================  =========  =========================================
-I per branch             1.8 uA     RB = 38 kOhm, dVgs = 68 mV
-V_C = V(X)               286 mV     M1, 4 um / 0.3 um
-V_P                      573 mV     RP = 355 kOhm, two head units into RP
-V(A)                     763 mV     RS = 250 kOhm, keeps MNc above 0.1 V at 85 C
-S                        370 mV     R2C = 321 kOhm, R2P = 809 kOhm, w = 0.72
-VREF                     299.9 mV   R1 = 3.5 MOhm, RT at code 18
-Supply current           8.9 uA     limit 10 uA
+I per branch             1.9 uA     RB = 40 kOhm, dVgs = 76.4 mV
+V_C = V(X)               297.2 mV   M1, one composite unit
+V_Y = Vgs2               220.8 mV   M2, eight composite units
+V_P                      577.4 mV   RP = 355 kOhm, two head units into RP
+V(A)                     775.6 mV   RS = 250 kOhm, keeps MNc above 0.1 V at 85 C
+V(N)                     357.0 mV   R2C = 321 kOhm, R2P = 809 kOhm
+VREF                     300.34 mV  R1 = 3.5 MOhm, RT at code 18
+Supply current           8.83 uA    limit 10 uA
 =======================  =========  =========================================
 
 Figures come from the trim bench (``signoff sim signoff/satref.toml trim
@@ -141,9 +183,30 @@ pair stays in saturation there.
 
 The start-up cell senses g with a PMOS a third of a head unit against a
 pull-down of four 0.15 um / 40 um devices in series (about 0.1 uA), and an
-inverter drives the injector from that sense node. While the core is dead the
-injector sinks a few uA from g. It is deliberately weak (0.3 um / 4 um): a
-strong injector drove the core into a slow relaxation at ss, -20 C (see the
-design notes on failures). The start-up bench proves the cell from two dead
-states, a 10 us ramp with every node at 0 V and a live rail with g at VDD and
-every bias node at its dead value, and prints the worse error.
+inverter drives two devices from that sense node. While the core is dead the
+injector (0.3 um / 16 um) sinks about 1 uA from g, and a kick device of the
+same size pulls pb toward its live level. The kick matters: the error
+amplifier is biased from the core through pb, and without it the amplifier
+was still off when g fell, so the Miller capacitor drove its first stage
+below ground and the injector chattered for several us (see the design notes
+on failures). With the kick the amplifier helps the start, and every start
+fires the injector once. The start-up bench proves the cell from two dead
+states, a 10 us ramp with every node at 0 V and a live rail with g at VDD
+and every bias node at its dead value, and prints for each the settled
+error, the lowest V(g), the highest V(A), the number of injector firings, and
+MP1's Vsd and the supply current at the end.
+
+Operating points in the benches
+-------------------------------
+
+A self-biased reference has a dead equilibrium beside the live one, and on
+the extracted netlist ngspice's gmin and source stepping found it, or
+stopped on a point that was no equilibrium at all. Every operating point in
+the benches therefore starts with Newton from a guess of the live state
+(benches/nodeset.inc, scaled to the supply) and, where Newton fails, takes
+the end of a 10 us supply ramp as the operating point (ngspice's optran).
+Every bench then checks the live state (loop error, head-gate headroom and
+supply current) before it prints a figure. Start-up itself is proven only by
+the transients of the start-up bench, never by an operating point. Line
+regulation is measured on a transient with a supply step, because no op
+method reached the live state of the extracted netlist at ss, 1.32 V, -20 C.

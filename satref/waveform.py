@@ -55,12 +55,13 @@ def settling_time(time, values, tol, final=None, start=0.0):
     return float(max(exit_time, start) - start)
 
 
-def read_table(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+def read_columns(path, names):
+    """Samples of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of arrays keyed by the header names, which must be exactly
-    names. Raises FileNotFoundError on a missing file and ValueError on an
-    empty file, other columns, rows of unequal length or non-finite samples.
+    Returns an array of one column a header name, in file order. The header
+    must be exactly names (a complex vector has two columns of one name).
+    Raises FileNotFoundError on a missing file and ValueError on an empty
+    file, other columns, rows of unequal length or non-finite samples.
     """
     path = Path(path)
     if not path.is_file():
@@ -79,6 +80,14 @@ def read_table(path, names):
         raise ValueError(f"{path}: {data.shape[1]} columns, expected {len(names)}")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite samples")
+    return data
+
+
+def read_table(path, names):
+    """Columns of a wrdata file of real vectors, keyed by their distinct names."""
+    if len(set(names)) != len(names):
+        raise ValueError(f"repeated column names in {list(names)}")
+    data = read_columns(path, names)
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

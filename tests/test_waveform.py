@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from satref.waveform import count_pulses, read_table, settling_time, window_extremes
+from satref.waveform import count_pulses, read_columns, read_table, settling_time, window_extremes
 
 TAU = 1e-6
 T_STEP = 1e-6
@@ -144,3 +144,12 @@ def test_table_bad_input(tmp_path, header, rows):
     path = write_table(tmp_path / "run.txt", header, rows)
     with pytest.raises(ValueError):
         read_table(path, ["time", "v(vref)"])
+
+
+def test_complex_columns_keep_their_order(tmp_path):
+    path = write_table(tmp_path / "ac.txt", ["frequency", "v(g)", "v(g)"], [[1, 0.5, -0.1], [10, 0.4, -0.2]])
+    data = read_columns(path, ["frequency", "v(g)", "v(g)"])
+    assert data.shape == (2, 3)
+    assert list(data[:, 2]) == [-0.1, -0.2]
+    with pytest.raises(ValueError):
+        read_table(path, ["frequency", "v(g)", "v(g)"])
