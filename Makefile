@@ -49,7 +49,7 @@ yield: setup
 
 # each block's shortest benches at the crossings of the ranges, outside CI
 crossings: setup
-	signoff sim benches/crossings.toml trim tc loops startup --out build/crossings
+	signoff sim benches/crossings.toml trim tc loops psrr startup --out build/crossings
 
 clean:
 	rm -rf build

@@ -148,6 +148,29 @@ Supply current           8.83 uA    limit 10 uA
 Figures come from the trim bench (``signoff sim signoff/satref.toml trim
 --corner tt``) and from operating points of the same netlist.
 
+Headroom at 1.1 V and 85 C
+--------------------------
+
+The hot end of the low rail is where the heads run out of Vsd, because V(A)
+rises with the PTAT drop across RS while the supply is at its lowest. The
+start-up row of the sign-off run ends every live-rail start at 1.1 V, 85 C
+in the settled state, so its highest-current sample shows the worst case
+(40 samples a corner, extracted core and amplifiers):
+
+=======  ==================  ===============  ==========
+Corner   Highest-current     Supply current   MP1 Vsd
+         sample
+=======  ==================  ===============  ==========
+tt       11                  10.92 uA         242 mV
+slow     11                  9.55 uA          216 mV
+fast     11                  12.30 uA         279 mV
+=======  ==================  ===============  ==========
+
+The plan's budget is 200 mV, and the core's own configuration holds the same
+figure at its equilibrium (at least 235 mV over 40 samples a corner). At ss
+and 85 C with the low rail the margin is thin enough to cost supply
+rejection (see the crossings in the design review).
+
 Trim
 ----
 
@@ -166,14 +189,17 @@ Loops and start-up
 
 The core loop runs through the error amplifier (+Z, -X), the heads and the
 resistor split. Its dominant pole is the error amplifier's first stage with a
-0.2 pF Miller capacitor and a 245 kOhm nulling resistor, and it crosses over
-between 1.1 and 1.4 MHz with 94 to 103 degrees of margin. That leaves 41 to 44 dB of loop
-gain at 10 kHz, which the supply rejection rests on, because the Miller
+0.2 pF Miller capacitor and a 245 kOhm nulling resistor. With the composite
+pair the gate area at Y grew 25 times, but the pole at Y stays well
+above the crossover, so the compensation was kept and the loop measured
+again: on the extracted cells it crosses over between 1.0 and 1.3 MHz with
+95 to 104 degrees of margin and 42.6 to 46.5 dB of loop gain at 10 kHz,
+which the supply rejection rests on, because the Miller
 capacitor ties g to ground at high frequency and only the loop keeps the
 heads' current from following the ripple. The mirror loop runs through the
 bias amplifier (+Q, -A) and MNc. Q is a second high-impedance node, so the
 bias amplifier's 0.6 pF output capacitor sits behind 100 kOhm to add a zero
-near 2.6 MHz, and the margin is 69 to 72 degrees. The loops bench measures
+near 2.6 MHz, and the margin is 70 to 73 degrees. The loops bench measures
 both by Middlebrook's double injection at a break between each amplifier's
 output and the gate it drives.
 

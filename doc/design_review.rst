@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, and
-again afterwards on three further cases. Each failing case is kept here with
+The plan was reviewed against the specification before design work, again
+afterwards on three further cases, and once more in its second revision
+(the composite pair, the layout and the model, cases 15 to 18). Each failing case is kept here with
 its fix and the test or run that covers it. Runs named ``signoff sim`` use
 ``signoff/satref.toml`` and are recorded with their result; rows judged by
 ``signoff run`` are named by row.
@@ -14,9 +15,12 @@ its fix and the test or run that covers it. Runs named ``signoff sim`` use
     cancels a corner shift of V_C                               trim scales the sum (series leg above R1)       codes 0, 16, 31, tt, 1.2 V: 36.7, 36.0,
                                                                                                                 37.0 ppm/C (fresh operating points at -20,
                                                                                                                 0, 27, 50, 85 C)
-2   Long-channel threshold near 0.15 V leaves V_C     high      M1, M2 at 4 um / 0.3 um, chosen from a          Run at ff, 85 C, 1.1 V, code 26: Vgs2 = 117 mV.
-    low and M2 out of weak-inversion saturation                 measured threshold against length; V_C is       Still open: below 5 VT (154 mV), listed in
-    at ff, 85 C                                                 286 mV at tt                                    signoff/pending
+2   Long-channel threshold near 0.15 V leaves V_C     high      M1, M2 at 4 um / 0.3 um fingers, chosen from a  Run at ff, 1.1 V, 85 C, code 26: Vgs2 = 120
+    low and M2 out of weak-inversion saturation at              measured threshold against length; V_C is 297   mV, below 5 VT. With the M2 drains held 0.1
+    ff, 85 C                                                    mV at tt                                        V higher, VREF at 85 C is 302.22 mV against
+                                                                                                                297.55 mV and the TC 71.4 against 32.1
+                                                                                                                ppm/C; the error is recorded in the design
+                                                                                                                notes and every row holds
 3   Every-corner row at +-1% leaves no room for       high      Row limit 293.5 to 306.5 mV (trim plus TC)      ``vout_every_corner``
     curvature and trim tilt
 4   Bias OTA cannot pull a PMOS cascode gate low      medium    NMOS pass device MNc, OTA inputs (+Q, -A);      ``pm_bias_amp``; ``tc_trimmed`` at slow. Run
@@ -26,10 +30,11 @@ its fix and the test or run that covers it. Runs named ``signoff sim`` use
 5   Ripple at 10 kHz reaches the heads' Vsg through   medium    Heads at gm/I near 7, second-stage load from    ``psrr_10k``: 42.7 dB worst (slow); ``loops``
     the Miller capacitor, PSRR below 30 dB                      pb, 0.2 pF Miller capacitor for 41 to 45 dB     prints ``gain_error_amp_10k_db``
                                                                 of core-loop gain at 10 kHz
-6   Untrimmed sigma over budget: gains of 1.8 to      medium    Per-device gains measured (M1 2.66, error-      ``budget_pair``, ``budget_amplifiers``,
-    2.7 from dVgs and offsets to VREF                           amplifier input 2.58); longer error-amplifier   ``budget_resistors``, ``untrimmed_spread``.
-                                                                load brought its share from 3.55 to 1.84 mV;    Pair share 11.49 mV and untrimmed spread
-                                                                the pair share is still open                    stay in signoff/pending
+6   Untrimmed sigma over budget: gains of 1.8 to 2.7  medium    Per-device gains measured (M1 2.64, error-      ``budget_pair`` 1.89 mV,
+    from dVgs and offsets to VREF                               amplifier input 2.43); composite pair units of  ``budget_amplifiers`` 1.40 mV,
+                                                                30 um2; error-amplifier pair at 16 um / 5 um    ``budget_resistors`` 0.27 mV,
+                                                                                                                ``untrimmed_spread`` 0.96% worst (fast),
+                                                                                                                all extracted
 7   Trim switches at the X end of R1 lose gate        medium    Switches sit near 0.3 V with W/L = 5; gate      Runs of all 32 codes, one operating point
     drive at slow, cold                                         area kept small against gate leakage            each: monotonic at tt, 1.2 V, 27 C (255 to
                                                                                                                 344 mV), at ff, 1.1 V, 85 C, and at ss, wcs,
@@ -58,4 +63,57 @@ its fix and the test or run that covers it. Runs named ``signoff sim`` use
     steps around its centre                                     steps 0.8% to 1.1%, range -15% to +15% at tt,   code table at tt (32 operating points):
                                                                 search picks the nearer code                    255 to 344 mV; nearest-code search in
                                                                                                                 ``trim``
+15  A model that sums V_C and V_P as stiff sources    high      The model is a network of M1, the mirrored      Not built yet: the Verilog-A model and its
+    misses the divider loading, 3.8 to 4.7 mV at the            PTAT current, RP and the divider resistors      bench are the next work;
+    ends of the range                                                                                           ``model_agreement`` and the model stand in
+                                                                                                                signoff/pending
+16  Live-rail start at ss, 1.1 V, -20 C with the      medium    In the built circuit X, Z and Y rose together   ``startup_dead_rail``: 240 starts on the
+    composite pair: the error amplifier overshoots              within 0.1 us, and the relaxation came from     extracted core, each firing the injector
+    the core and starts a relaxation                            the error amplifier starting unbiased           once, lowest V(g) 0.305 V and highest V(A)
+                                                                (injector fired 17 times). A kick device pulls  0.991 V (slow, -20 C), worst error 1.13%
+                                                                pb while the core is dead; an injector leg      (slow, 85 C)
+                                                                into Y, tried first, changed nothing
+17  Magic writes one device per finger, so whole      medium    Dummies are edge fingers and a row above and    Extracted MOS: core 301, bias_ota 15,
+    dummy units would triple the sign-off time                  below the array                                 error_amp 17 (15 more in schematic leaves).
+                                                                                                                One extracted start-up sample at slow, 85
+                                                                                                                C: 17 s; the whole satref run: 17 min 41 s
+                                                                                                                on 8 cores
+18  The budget bench grouped devices by instance      medium    Groups by cell, device model and gate net;      Budget bench on the extracted core: 232,
+    name, which the composite and the extraction                device counts printed; the bench fails on an    32, 76 and 84 devices in pair, amplifiers,
+    lose, so budget_pair read MP1 alone                         empty group or more than 0.1 mV in the rest     resistors and rest; rest at most 0.009 mV
+                                                                                                                over 40 samples
 ==  ================================================  ========  ==============================================  ===========================================
+
+Crossings
+---------
+
+Each block's shortest benches were run once, outside CI, at the crossings of
+the specification's ranges, with the core and both amplifiers extracted:
+``make crossings`` (``signoff sim benches/crossings.toml trim tc loops psrr
+startup``), every crossing at 1.1 V. The trim bench checks the live state of
+every operating point it takes.
+
+=============  =========  =========  ==========  ===========  ==========  =========  ========  ===========
+Crossing       VREF (mV)  TC         PM core,    Core-loop    PSRR       Start-up    MP1 Vsd   V(Q) - V(A)
+               trimmed    (ppm/C)    mirror      gain 10 kHz  10 kHz     error       (mV)      (mV)
+=============  =========  =========  ==========  ===========  ==========  =========  ========  ===========
+ss wcs -20 C   300.70     45.5       104, 73     42.6 dB      45.1 dB    0.16%       346       2.2
+ff bcs 85 C    299.86     36.2       102, 96     42.4 dB      43.9 dB    0.44%       302       0.6
+ss bcs -20 C   297.49     36.2       100, 68     44.6 dB      47.8 dB    0.46%       334       2.8
+ss bcs 85 C    297.49     36.2       107, 99     35.1 dB      27.0 dB    0.46%       224       6.4
+ff wcs -20 C   300.97     121.3      82, 78      44.8 dB      47.3 dB    0.15%       418       -1.6
+ff wcs 85 C    297.15     121.3      103, 92     42.8 dB      45.6 dB    1.12%       322       -0.5
+=============  =========  =========  ==========  ===========  ==========  =========  ========  ===========
+
+Every block works at every crossing, each start fires the injector once, and
+the TC stays within its row (ff with wcs resistors is the worst at
+121 ppm/C). One case misses: at ss, 1.1 V, 85 C the PSRR at 10 kHz is
+27.0 dB against 30 dB and the core-loop gain at 10 kHz 35.1 dB against the
+36 dB of our own row. V(A) rises to 0.88 V there, so MP1 keeps only 224 mV
+and the bias amplifier's pair nears triode (mirror-loop gain 23.9 dB against
+55 dB at the slow corner). V(A) - V(X) follows dVgs RS / RB, a ratio, so
+we expect the same with wcs resistors (not run). Two trial mends on the schematic were not
+enough: a bias-amplifier load of 8 um / 4 um gave 28.6 dB, and a pair of
+1 um / 8 um 28.3 dB. The fix is a lower V(A) at ss and hot (a smaller RS/RB,
+with V_P and the divider re-tuned to keep MNc's Vds), which is a change of
+the core's operating point. The case is listed in signoff/pending.

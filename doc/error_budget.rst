@@ -8,63 +8,77 @@ hold each group's simulated share to a budget:
 =============================  ===============================================  ==========  =================
 Group                          Devices                                          Budget      Simulated (tt)
 =============================  ===============================================  ==========  =================
-NMOS pair and PMOS mirror      M1, M2 (8 units), MP1 (4 units), MPt (2 units)   2.5 mV      11.49 mV
-Amplifier offsets              every MOS of error_amp and bias_ota              2.0 mV      1.84 mV
-Resistor ratios                every rppd (RS1, RS2, RB, RP, divider, RZ, RC)   1.0 mV      0.29 mV
-The rest                       start-up, bias leg, MNc, trim switches, dummies  the rest    0.004 mV
-All devices                                                                     4.0 mV      11.75 mV
+NMOS pair and PMOS mirror      M1, M2 (eight composite units), every PMOS       2.5 mV      1.89 mV
+                               gated by g (MP1, MPt, MP4)
+Amplifier offsets              every MOS of error_amp and bias_ota              2.0 mV      1.40 mV
+Resistor ratios                every rppd (RS1, RS2, RB, RP, divider, RZ, RC)   1.0 mV      0.27 mV
+The rest                       start-up, bias leg, MNc, trim switches, dummies  0.1 mV      0.009 mV
+All devices                                                                     4.0 mV      2.64 mV
 =============================  ===============================================  ==========  =================
 
-The simulated shares come from the budget bench, ``signoff sim
-signoff/satref.toml budget --corner tt --samples 40`` (tt, 1.2 V, 27 C,
-design code 18). For each sample the bench runs the same netlist five times,
-with mm_ok = 1 on one group and 0 elsewhere, and once with mismatch off
-everywhere, and prints each group's deviation from the run without
-mismatch. The kit draws its mismatch only for devices with mm_ok = 1, so the
-group runs do not see the same random values as the run with every device
-drawn: the sum of the four shares and the all-device deviation differ sample
-by sample (sigma 10.8 and 11.8 mV over the 40 samples). Each share is
-therefore the sigma of that group's own mismatch, not a split of one draw.
+The shares come from the budget bench in ``signoff run
+signoff/satref.toml`` (tt, 1.2 V, 27 C, design code 18, 40 samples, core
+and both amplifiers extracted). For each sample the bench runs the same
+netlist five times, with mm_ok = 1 on one group and 0 elsewhere, and once
+with mismatch off everywhere, and prints each group's deviation from the run
+without mismatch. The kit draws its mismatch only for devices with
+mm_ok = 1, so the group runs do not see the same random values as the run
+with every device drawn. Each share is therefore the sigma of that group's
+own mismatch, not a split of one draw (the four shares add in quadrature to
+2.78 mV against the 2.64 mV of the all-device run).
+
+Devices are grouped by cell, device model and gate net, because instance
+names do not survive the composite subcircuit or the flat extraction. An
+NMOS gated by X or Y and a PMOS gated by g in the core belong to the pair,
+as does every device inside pair_unit. The bench prints each group's device
+count (on the extracted netlist 232 in the pair, 32 in the amplifiers, 76
+resistor segments and 84 in the rest, most of them dummy fingers), and it
+fails when a group is empty or the rest moves VREF by more than 0.1 mV.
 
 Gains
 -----
 
 We measured each device's gain to VREF with a 1 mV DC source in series with
-its gate (tt, 1.2 V, 27 C, code 18, one operating point with the source at 0
-and one at 1 mV). For an NMOS a positive source is a threshold 1 mV lower.
+its gate (tt, 1.2 V, 27 C, code 18, schematic, one operating point with the
+source at 0 and one at 1 mV). A positive source lowers the device's
+threshold magnitude by 1 mV.
 
 ======================================  ==========================  ==============
-Device                                  dVREF / dVos                Threshold sigma
+Device                                  dVREF / dVos                Vgs sigma
 ======================================  ==========================  ==============
-M1 (4 um / 0.3 um)                      -2.66                       3.56 mV
-one unit of M2 (eight units)            +0.27                       3.56 mV
-error-amplifier input, inp side         -2.58                       0.35 mV
-one unit of MPt (two units)             -0.46                       0.73 mV
-one unit of MP1 (four units)            +0.23                       0.73 mV
-bias-amplifier input, inp side          +0.005                      1.95 mV
+M1 (one composite unit)                 -2.64                       0.73 mV
+one unit of M2 (eight units)            +0.26                       0.73 mV
+error-amplifier input, inp side         -2.43                       0.25 mV
+one unit of MPt (two units)             +0.45                       0.73 mV
+one unit of MP1 (four units)            -0.22                       0.73 mV
 ======================================  ==========================  ==============
 
-M1 dominates: 3.56 mV times 2.66 is 9.5 mV, and the eight M2 units add
-2.7 mV in quadrature. M1 enters V_C directly with the weight k w = 0.58, and
-dVgs enters V_P with k (1 - w) V_P / dVgs, which moderate inversion raises
-because dVgs grows with the current. An offset at the error amplifier's
-input adds to dVgs with nearly the same gain. The bias amplifier only sets
-the Vsd of MPt, so its offset hardly reaches the output.
+The composite units' sigma is the one measured on our own netlist (see the
+design notes), and the PMOS and input-pair figures follow from the kit's
+area law. M1 still dominates: 0.73 mV times 2.64 is 1.93 mV, and the eight
+M2 units, the two MPt units and the four MP1 units add 0.54, 0.46 and
+0.32 mV in quadrature, for 2.08 mV against the 1.89 mV simulated. Before the
+composite, M1 alone was a 4 um / 0.3 um device with 3.56 mV of threshold
+sigma, and the pair share was 11.49 mV.
 
-The first error amplifier had a 1 um / 8 um NMOS mirror load, and the
-amplifier share was 3.55 mV. The load's threshold sigma of 1.38 mV, scaled by
-its gm against the input pair's, dominated. A 1 um / 32 um load (and a
-4 um / 32 um second-stage device, four times the load for zero systematic
-offset) lowers both its sigma and its gm, and the share is now 1.84 mV.
+The error amplifier's input pair grew from 8 um / 5 um to 16 um / 5 um. Its
+own offset bench (the error_amp configuration, extracted, 40 samples at tt)
+gives an input-offset sigma of 0.63 mV against 0.78 mV before, and the
+amplifier share is 1.40 mV (1.73 mV on the schematic with the smaller pair). The bias amplifier only sets the
+Vsd of MPt, so its offset hardly reaches the output.
 
-Where it stands
----------------
+Spread at the corners
+---------------------
 
-The pair share misses its budget by a factor of 4.6, and the total by 2.9.
-The cause is the choice of M1 and M2 (see the design notes). Short devices
-are needed for a 0 K intercept that reaches 300 mV from a 1.1 V supply, and
-4 um / 0.3 um has 1.2 um2 against the 40 um2 that the budget assumed. Bigger
-devices at the same current density would need several times the supply
-current. The rows budget_pair and untrimmed_spread stay on the pending list
-with these figures. The next steps are a larger pair with the current spent
-there rather than in the PTAT branch, or a lower gain from dVgs to VREF.
+From the same sign-off run, at 1.1 V and 27 C with 40 samples a corner:
+
+=======  =====================  ==============================  =========================
+Corner   Untrimmed sigma/mean   Trimmed VREF, least to greatest  Trim codes
+=======  =====================  ==============================  =========================
+tt       0.89%                  298.45 to 301.36 mV             16 to 20
+slow     0.83%                  298.53 to 301.09 mV             7 to 12
+fast     0.96%                  298.37 to 301.39 mV             25 to 29
+=======  =====================  ==============================  =========================
+
+Every one of the 120 trimmed samples lies within 297 to 303 mV, and 3 sigma
+/ mean is at most 2.9% against the 4% allowed.

@@ -112,8 +112,9 @@ Vsd, the bias amplifier's output sits at 929 mV and V(Q) - V(A) grows to
 321 ppm/C in a trial run. A lower V_P with the divider re-tuned for it, or a
 smaller pair spread, was the fix to try next. With the composite pair the
 spread of the core current fell by about five times, and over 40 samples at
-each corner MP1 keeps at least 275 mV of Vsd at 1.1 V, 85 C (fast, end of the
-live-rail start).
+each corner MP1 keeps at least 216 mV of Vsd at 1.1 V, 85 C (slow, end of the
+live-rail start, extracted core), and every sample settles within 1.13% of
+its trimmed value.
 
 Start-up chatter with the composite pair
 ----------------------------------------

@@ -6,15 +6,18 @@ and -20 to 85 C and is trimmed once at 27 C and 1.2 V by five pins. It is a
 low-voltage bandgap on a modified beta multiplier: a grounded-source NMOS pair
 with drain-side resistors makes a PTAT current, which is mirrored into RP and
 summed with the CTAT gate-source voltage of M1 in a resistor divider. All
-devices are the kit's sg13_lv MOS, rppd resistors and MIM capacitors.
+devices are the kit's sg13_lv MOS, rppd resistors and MIM capacitors. M1 and
+each of the eight M2 units are composites of five levels of five
+4 um / 0.3 um fingers, so the pair keeps the short-channel threshold that
+300 mV needs and still matches to 0.73 mV.
 
 ```
             VDD
   +----------+-----------+-------------+---------------+
  MP1(g)     MP4(g)      MPt(g)        error_amp        startup: senses g,
   | A        |           | Q          (+Z, -X) -> g     sinks current from g
- RS1 RS2    bias leg    MNc <-- bias_ota (+Q, -A)       until the core is live
-  |   |     nb, pb       | P
+ RS1 RS2    bias leg    MNc <-- bias_ota (+Q, -A)       and pulls pb until
+  |   |     nb, pb       | P                            the core is live
   X   Z                  RP           X -- R2C --+-- R2P -- P
  M1   RB                 |                       N
  (1)  Y                 VSS                      RT (trim0..4)
@@ -23,9 +26,9 @@ devices are the kit's sg13_lv MOS, rppd resistors and MIM capacitors.
 ```
 
 The design, its equations and the device facts behind every size are in
-doc/design.rst, the error budget in doc/error_budget.rst, the review of the
-plan in doc/design_review.rst, and the failures met on the way in
-doc/failures.rst.
+doc/design.rst, the error budget and the yield record in
+doc/error_budget.rst, the review of the plan and the crossing runs in
+doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
 ## Pins
 
@@ -41,59 +44,87 @@ at 1.2 V and 27 C and picks the code nearest to 300 mV.
 
 ## Results
 
-All figures are on the transistor schematic with estimated wire loads (no
-layout yet), from `signoff run signoff/satref.toml` (its build/signoff/satref/spec/table.md).
-Corners are tt (1.2 V, 27 C), slow (ss, wcs resistors, 1.1 V, -20 C) and
-fast (ff, bcs resistors, 1.32 V, 85 C). Rows with mismatch use 40 fixed-seed
-samples at each corner.
+Every figure below comes from `signoff run signoff/satref.toml` (its
+build/signoff/satref/spec/table.md), with the core, bias_ota and error_amp
+simulated from their extracted layouts (capacitance only) and ptat_mirror,
+divider and startup from their schematics with estimated wire loads. The
+sign-off table writes "on the schematic" on every row because three leaves
+have no layout; the run's own note names them. Corners are tt (1.2 V, 27 C),
+slow (ss, wcs resistors, 1.1 V, -20 C) and fast (ff, bcs resistors, 1.32 V,
+85 C). Rows with mismatch use 40 fixed-seed samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| trimmed VREF at typical | 297 to 303 mV | 299.94 mV | tt | met |
-| trimmed VREF at every corner | 293.5 to 306.5 mV | 298.72 mV | fast | met |
-| trimmed VREF, mismatch, 1.1 V, 27 C | 297 to 303 mV | 290.83 mV (4 of 120 outside) | fast, sample 8 | pending |
-| untrimmed sigma/mean, 1.1 V, 27 C | at most 1.33% | 4.20% | fast | pending |
-| dead-rail start, error at -20 and 85 C, 1.1 V | at most 3% | 4.02% (1 of 240 outside) | slow, 85 C, sample 9 | pending |
-| TC after trim, -20 to 85 C | at most 200 ppm/C | 66.6 ppm/C | slow | met |
-| line regulation, 1.1 to 1.32 V | at most 2 %/V | 0.44 %/V | slow | met |
-| PSRR at 10 kHz, 1.1 V, 2 pF | at least 30 dB | 42.7 dB | slow | met |
-| PSRR at 10 kHz (stretch) | at least 40 dB | 42.7 dB | slow | met |
-| supply current, tt | at most 10 uA | 8.88 uA | tt | met |
-| settling after a 10 us ramp | at most 100 us | 18.3 us | slow | met |
-| phase margin, core loop | at least 50 deg | 94.2 deg | fast | met |
-| phase margin, mirror loop | at least 50 deg | 69.3 deg | fast | met |
-| pair and mirror share of sigma | at most 2.5 mV | 11.49 mV | tt | pending |
-| amplifier share of sigma | at most 2.0 mV | 1.84 mV | tt | met |
-| resistor share of sigma | at most 1.0 mV | 0.29 mV | tt | met |
-| integrated noise, 10 Hz to 100 kHz (stretch) | at most 60 uV | 126.1 uV | tt | missed |
+| trimmed VREF at typical | 297 to 303 mV | 300.34 mV | tt | met |
+| trimmed VREF at every corner | 293.5 to 306.5 mV | 300.70 mV | slow | met |
+| trimmed VREF, mismatch, 1.1 V, 27 C | 297 to 303 mV | 298.37 mV (120 of 120 inside) | fast, sample 7 | met |
+| untrimmed sigma/mean, 1.1 V, 27 C | at most 1.33% | 0.96% | fast | met |
+| dead-rail start, error at -20 and 85 C, 1.1 V | at most 3% | 1.13% (240 of 240 inside) | slow, 85 C, sample 32 | met |
+| TC after trim, -20 to 85 C | at most 200 ppm/C | 45.5 ppm/C | slow | met |
+| line regulation, 1.1 to 1.32 V | at most 2 %/V | 0.46 %/V | fast | met |
+| PSRR at 10 kHz, 1.1 V, 2 pF | at least 30 dB | 43.9 dB | fast | met |
+| PSRR at 10 kHz (stretch) | at least 40 dB | 43.9 dB | fast | met |
+| supply current, tt | at most 10 uA | 8.83 uA | tt | met |
+| settling after a 10 us ramp | at most 100 us | 20.2 us | slow | met |
+| phase margin, core loop | at least 50 deg | 95.1 deg | fast | met |
+| phase margin, mirror loop | at least 50 deg | 70.3 deg | fast | met |
+| pair and mirror share of sigma | at most 2.5 mV | 1.89 mV | tt | met |
+| amplifier share of sigma | at most 2.0 mV | 1.40 mV | tt | met |
+| resistor share of sigma | at most 1.0 mV | 0.27 mV | tt | met |
+| integrated noise, 10 Hz to 100 kHz (stretch) | at most 60 uV | 80.0 uV | tt | missed |
 | model against transistors | at most 2 mV | no model yet | | pending |
-| own row: largest trim step at the trim point | at most 1.2% | 1.05% | fast | met |
-| own row: core-loop gain at 10 kHz | at least 36 dB | 41.0 dB | slow | met |
+| own row: largest trim step at the trim point | at most 1.2% | 1.08% | fast | met |
+| own row: core-loop gain at 10 kHz | at least 36 dB | 42.6 dB | slow | met |
 
-The verdict of that run is SIGNOFF OPEN: every failing item stands in
-signoff/pending with its figure. The untrimmed spread is the main open
-problem, and doc/error_budget.rst explains it. The whole of `.ci/run` on a
-fresh clone took 4 min 17 s on 8 cores (31 CPU minutes), nearly all of it the
-`signoff run`.
+The verdict of that run is SIGNOFF OPEN: the model, its planted fault and the
+datasheet stand in signoff/pending. The planted start-up fault of this
+configuration (a one-device sense pull-down) is caught by the PSRR row.
+At one crossing outside the sign-off corners (ss, 1.1 V, 85 C) the PSRR at
+10 kHz is 27.0 dB against 30 dB, so that case stands in signoff/pending too
+(see the crossings in doc/design_review.rst).
+
+The drawn cells each have a configuration of kind analog, and each of those
+runs ends SIGNOFF PASS with zero DRC errors and an LVS match:
+
+| Cell | Area | Limit | Extracted MOS | Own row of the block |
+|---|---|---|---|---|
+| core | 6751 um2 | 10000 um2 | 301 | MP1 Vsd at 1.1 V, 85 C, 40 samples: at least 235 mV (limit 200 mV) |
+| error_amp | 2378 um2 | 2500 um2 | 17 | input offset sigma 0.63 mV (limit 0.7 mV), DC gain 79.3 dB (limit 60 dB) |
+| bias_ota | 1746 um2 | 2500 um2 | 15 | systematic offset at 0.85 V inputs, 1.1 V: 4.8 mV (limit 6 mV) |
+
+The core's configuration also carries the planted layout fault (one pair
+level left unstrapped), which its LVS catches. The project's own rule script
+(`make rules`) measures LU.b and the wide-metal spacing on the three GDS files
+and finds no violation; the farthest N+ point from a substrate tie is
+13.5 um (error_amp).
+
+The whole of `.ci/run` on a fresh clone took CI_TIME on 8 cores, nearly all
+of it the `signoff run` of satref.
 
 ![VREF over temperature](doc/vref_temperature.png)
 ![Untrimmed spread](doc/vref_untrimmed.png)
+![Core layout](doc/layout_core.png)
 
 The plots are written by `make plots` (doc/plots.py) from the logs of the
-last `signoff run`.
+last `signoff run`, and the layout pictures by `make layout-png`
+(layout/png.py).
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this
-machine, together with ngspice 45 and the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`. Only a `signoff run` whose last line is
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
+machine, together with ngspice 45, KLayout with the kit's PCells and the IHP
+SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Only a `signoff run` whose last line
+is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
 is on the list in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make trim` | installs the Python packages, runs the trim search and VREF at tt, 1.2 V, 27 C, and prints the code and VREF |
-| `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws core, bias_ota and error_amp into build/gds/ |
+| `make rules` | runs the project's own LU.b and wide-metal spacing check on the drawn cells |
+| `make test` | installs the Python packages, runs the unit tests and the rule check, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | runs the shortest benches at the crossings of the specification's ranges (outside CI) |
+| `make yield` | runs 300 fixed-seed samples of the trimmed output and of the hot start (outside CI) |
 
 CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
 
@@ -102,8 +133,9 @@ CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a block, and the top cell satref.sp |
+| layout/ | the klayout.db script that draws the three cells, its helpers and the picture script |
 | benches/ | ngspice decks and the sign-off command benches |
-| satref/ | measurement code: trim search, box-method TC, loop gain, settling, noise, ngspice runner |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code |
-| doc/ | design notes |
+| satref/ | measurement code: trim search, box-method TC, loop gain, waveforms, ngspice runner, layout rules |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | unit tests of the measurement code, and the planted faults in tests/faults/ |
+| doc/ | design notes and plots |
