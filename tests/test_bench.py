@@ -126,3 +126,12 @@ def test_largest_step_at_the_end_code():
 
     result = TrimResult(31, 0.344, 0.300, [(0, 0.255), (30, 0.340), (31, 0.344)])
     assert trim_bench.largest_step_pct(None, result) == pytest.approx(0.4 / 34.4 * 100)
+
+
+def test_operating_deck_starts_from_the_live_guess():
+    lines = bench.operating_deck(Run(), 18, 1.2, -20)
+    assert ".param vdd=1.2" in lines
+    assert any(line.startswith(".include") and line.endswith("nodeset.inc") for line in lines)
+    control = lines[lines.index(".control"):]
+    assert control[:4] == [".control", "option temp=-20", bench.OPTRAN, "op"]
+    assert lines.index(".param vdd=1.2") < lines.index(".control")

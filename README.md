@@ -53,28 +53,34 @@ have no layout; the run's own note names them. Corners are tt (1.2 V, 27 C),
 slow (ss, wcs resistors, 1.1 V, -20 C) and fast (ff, bcs resistors, 1.32 V,
 85 C). Rows with mismatch use 40 fixed-seed samples at each corner.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| trimmed VREF at typical | 297 to 303 mV | 300.34 mV | tt | met |
-| trimmed VREF at every corner | 293.5 to 306.5 mV | 300.70 mV | slow | met |
-| trimmed VREF, mismatch, 1.1 V, 27 C | 297 to 303 mV | 298.37 mV (120 of 120 inside) | fast, sample 7 | met |
-| untrimmed sigma/mean, 1.1 V, 27 C | at most 1.33% | 0.96% | fast | met |
-| dead-rail start, error at -20 and 85 C, 1.1 V | at most 3% | 1.13% (240 of 240 inside) | slow, 85 C, sample 32 | met |
-| TC after trim, -20 to 85 C | at most 200 ppm/C | 45.5 ppm/C | slow | met |
-| line regulation, 1.1 to 1.32 V | at most 2 %/V | 0.46 %/V | fast | met |
-| PSRR at 10 kHz, 1.1 V, 2 pF | at least 30 dB | 43.9 dB | fast | met |
-| PSRR at 10 kHz (stretch) | at least 40 dB | 43.9 dB | fast | met |
-| supply current, tt | at most 10 uA | 8.83 uA | tt | met |
-| settling after a 10 us ramp | at most 100 us | 20.2 us | slow | met |
-| phase margin, core loop | at least 50 deg | 95.1 deg | fast | met |
-| phase margin, mirror loop | at least 50 deg | 70.3 deg | fast | met |
-| pair and mirror share of sigma | at most 2.5 mV | 1.89 mV | tt | met |
-| amplifier share of sigma | at most 2.0 mV | 1.40 mV | tt | met |
-| resistor share of sigma | at most 1.0 mV | 0.27 mV | tt | met |
-| integrated noise, 10 Hz to 100 kHz (stretch) | at most 60 uV | 80.0 uV | tt | missed |
-| model against transistors | at most 2 mV | no model yet | | pending |
-| own row: largest trim step at the trim point | at most 1.2% | 1.08% | fast | met |
-| own row: core-loop gain at 10 kHz | at least 36 dB | 42.6 dB | slow | met |
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| trimmed VREF at typical | 297 to 303 mV | 300.34 mV | tt | extracted | met |
+| trimmed VREF at every corner | 293.5 to 306.5 mV | 300.70 mV | slow | extracted | met |
+| trimmed VREF, mismatch, 1.1 V, 27 C | 297 to 303 mV | 298.37 mV (120 of 120 inside) | fast, sample 7 | extracted | met |
+| untrimmed sigma/mean, 1.1 V, 27 C | at most 1.33% | 0.96% | fast | extracted | met |
+| dead-rail start, error at -20 and 85 C, 1.1 V | at most 3% | 1.13% (240 of 240 inside) | slow, 85 C, sample 32 | extracted | met |
+| TC after trim, -20 to 85 C | at most 200 ppm/C | 45.5 ppm/C | slow | extracted | met |
+| line regulation, 1.1 to 1.32 V | at most 2 %/V | 0.46 %/V | fast | extracted | met |
+| PSRR at 10 kHz, 1.1 V, 2 pF | at least 30 dB | 43.9 dB | fast | extracted | met |
+| PSRR at 10 kHz (stretch) | at least 40 dB | 43.9 dB | fast | extracted | met |
+| supply current, tt | at most 10 uA | 8.83 uA | tt | extracted | met |
+| settling after a 10 us ramp | at most 100 us | 20.2 us | slow | extracted | met |
+| phase margin, core loop | at least 50 deg | 95.1 deg | fast | extracted | met |
+| phase margin, mirror loop | at least 50 deg | 70.3 deg | fast | extracted | met |
+| pair and mirror share of sigma | at most 2.5 mV | 1.89 mV | tt | extracted | met |
+| amplifier share of sigma | at most 2.0 mV | 1.40 mV | tt | extracted | met |
+| resistor share of sigma | at most 1.0 mV | 0.27 mV | tt | extracted | met |
+| integrated noise, 10 Hz to 100 kHz (stretch) | at most 60 uV | 80.0 uV | tt | extracted | missed |
+| model against transistors | at most 2 mV | no model yet | | | pending |
+| own row: largest trim step at the trim point | at most 1.2% | 1.08% | fast | extracted | met |
+| own row: core-loop gain at 10 kHz | at least 36 dB | 42.6 dB | slow | extracted | met |
+
+"Extracted" means the run simulated the extracted core, bias_ota and error_amp
+with the schematics of the other three leaves. The specification states the
+supply current on the schematic: with every block from its schematic the same
+bench gives 8.85 uA at tt (`signoff sim signoff/satref.toml current --corner
+tt --schematic`).
 
 The verdict of that run is SIGNOFF OPEN: the model, its planted fault and the
 datasheet stand in signoff/pending. The planted start-up fault of this
