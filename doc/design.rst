@@ -11,9 +11,9 @@ and the drain of M2, so
 
    I RB = dVgs = Vgs1(I) - Vgs2(I)
 
-The PTAT transfer mirror copies half of the head current into RP through the
-pass device MNc, whose gate the bias amplifier drives so that V(Q) = V(A) and
-the two PMOS heads see the same Vsd. V_P = I_P RP then tracks dVgs, with the
+MPt, two units in the same head array as MP1's four, copies half of the head
+current into RP through the pass device MNc, whose gate the bias amplifier
+drives so that V(Q) = V(A) and the two PMOS heads see the same Vsd. V_P = I_P RP then tracks dVgs, with the
 resistor temperature coefficient cancelled because RB and RP are both rppd.
 
 The divider sums the CTAT gate-source voltage V_C = V(X) with V_P. Two fixed
@@ -175,14 +175,14 @@ Trim
 ----
 
 The trim pins are the gates of five NMOS switches, each across one segment
-of RT (binary weights from 43 kOhm, plus a fixed 10 kOhm). The switches are
+of RT (binary weights from 43 kOhm, plus a fixed 97 kOhm). The switches are
 1 um / 0.2 um: long enough for W/L = 5 and an on-resistance near 5% of the
 LSB at the slow corner, and small enough that their gate leakage does not
 upset the divider (see the design notes on failures). The code search is a
 five-step binary search on checked operating points at 1.2 V and 27 C, which
-then picks the nearer of the two bracketing codes. At tt the range is
-255 to 344 mV (-15% to +15%), and the corner shifts of VREF at code 16 are
-+9% (ss) and -9% (ff).
+then picks the nearer of the two bracketing codes. At tt (schematic) the
+range is 256 to 343 mV (-15% to +14%), and the trimmed codes of 40 samples
+a corner run from 7 to 12 at slow, 16 to 20 at tt and 25 to 29 at fast.
 
 Loops and start-up
 ------------------
