@@ -82,3 +82,24 @@ fast     0.96%                  298.37 to 301.39 mV             25 to 29
 
 Every one of the 120 trimmed samples lies within 297 to 303 mV, and 3 sigma
 / mean is at most 2.9% against the 4% allowed.
+
+Yield beyond 40 samples
+-----------------------
+
+Forty samples say little about yield, so ``make yield`` runs 300 fixed-seed
+samples of the trimmed output at 1.1 V, 27 C at each corner, and of the
+dead-rail start at slow, 1.1 V, 85 C, the hot and low corner where the heads
+have the least headroom. Both use the sign-off configuration, with the core
+and both amplifiers extracted. Its last run (47 min 40 s on 8 cores) counted:
+
+==================================  =========  ==========================================
+Case                                Failing    Worst
+==================================  =========  ==========================================
+trimmed VREF, tt, 297 to 303 mV     0 of 300   298.41 mV (sample 228), codes 16 to 20
+trimmed VREF, slow                  0 of 300   298.47 mV (sample 147), codes 7 to 12
+trimmed VREF, fast                  0 of 300   298.21 mV (sample 179), codes 24 to 29
+dead-rail start, slow, 85 C, 3%     0 of 300   1.15% (sample 145)
+==================================  =========  ==========================================
+
+Every one of the 300 starts fired the injector once from the live rail, and
+the highest-current sample (124, 9.72 uA) kept 214 mV of Vsd on MP1.
