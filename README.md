@@ -104,7 +104,7 @@ level left unstrapped), which its LVS catches. The project's own rule script
 and finds no violation; the farthest N+ point from a substrate tie is
 13.5 um (error_amp).
 
-The whole of `.ci/run` on a fresh clone took CI_TIME on 8 cores, nearly all
+The whole of `.ci/run` on a fresh clone took 18 min 25 s on 8 cores, nearly all
 of it the `signoff run` of satref.
 
 ![VREF over temperature](doc/vref_temperature.png)
