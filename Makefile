@@ -10,7 +10,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 DRAWN := core bias_ota error_amp
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: setup trim layout rules layout-png test pytest signoff pending plots yield crossings clean
+.PHONY: setup trim layout model rules layout-png test pytest signoff pending datasheet sweep yield crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -21,6 +21,12 @@ trim: setup
 
 layout:
 	klayout -zz -r layout/draw.py
+
+model: build/model/satref.osdi
+
+build/model/satref.osdi: veriloga/satref.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 rules: layout
 	$(PYTHON) -m satref.rules $(LAYOUTS)
@@ -33,14 +39,21 @@ test: setup pytest rules signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@cat signoff/pending
 
-plots: setup
+# datasheet plots from the logs of the last signoff run
+datasheet: setup layout-png
 	$(PYTHON) -m doc.plots
+
+# the model at every code over temperature at each corner, outside CI; the
+# error budget's shares come from the last signoff run
+sweep: setup model
+	signoff sim signoff/satref.toml model --out build/sweep
+	$(PYTHON) -m benches.sweep build/sweep/spec/model build/signoff/satref/spec/values.csv build/sweep
 
 # 300 fixed-seed samples, outside CI
 yield: setup

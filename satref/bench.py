@@ -91,7 +91,7 @@ def testbench(run, code, vdd, supply="dc", netlist=None, extra=()):
 
 
 PROBES = {"vref": "v(vref)", "vx": "v(xdut.x)", "vz": "v(xdut.z)", "vg": "v(xdut.g)", "idd": "i(vsup)",
-          "vdd": "v(vdd)", "va": "v(xdut.a)", "vq": "v(xdut.q)", "vy": "v(xdut.y)"}
+          "vdd": "v(vdd)", "va": "v(xdut.a)", "vq": "v(xdut.q)", "vy": "v(xdut.y)", "vp": "v(xdut.p)"}
 
 
 def checked_figures(deck, run, name, vdd):
