@@ -28,6 +28,10 @@ else
   noise v(vref) vsup dec 20 10 100k
   let noise_uvrms = onoise_total * 1e6
   print noise_uvrms
+
+  * density curve for the datasheet
+  setplot noise1
+  wrdata noise_density.txt onoise_spectrum
 end
 .endc
 .end

@@ -32,6 +32,10 @@ else
   let psrr_1k_db = -gain_1k
   let psrr_100k_db = -gain_100k
   print psrr_db psrr_1k_db psrr_100k_db
+
+  * rejection curve for the datasheet
+  let rejection_db = -vdb(vref)
+  wrdata psrr_curve.txt rejection_db
 end
 .endc
 .end

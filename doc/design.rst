@@ -45,7 +45,7 @@ Vth (mV)    390     312     264     226     195     176     147
 
 The long-channel threshold is near 0.15 V, and the short-channel halo lifts it
 to 0.39 V. What matters for a bandgap is the 0 K intercept of V_C along the
-core's own PTAT-like bias, E = V_C + |dV_C/dT| / alpha_P, where alpha_P is
+core's own PTAT-like bias, ``E = V_C + |dV_C/dT| / alpha_P``, where alpha_P is
 the relative slope of V_P. Since S = w E for a zero-TC weight w, VREF = 300 mV
 needs E well above 0.35 V, or V_P grows beyond the headroom at 1.1 V. We ran
 the whole core with M1 and M2 at many sizes (tt, -20 to 85 C, fresh operating
@@ -236,3 +236,71 @@ supply current) before it prints a figure. Start-up itself is proven only by
 the transients of the start-up bench, never by an operating point. Line
 regulation is measured on a transient with a supply step, because no op
 method reached the live state of the extracted netlist at ss, 1.32 V, -20 C.
+
+Behavioural model
+-----------------
+
+The Verilog-A model (veriloga/satref.va, ``make model``) is the same circuit
+written as a network of its laws, so that the divider's loading of X and P,
+the trim code and the output resistance follow from it instead of being
+fitted. Its elements are:
+
+.. code-block:: text
+
+   M1 (X to ground):   I1 = i0 exp((V(X) - vc) / s1) f(V(X)) / f(vc)
+   M2 (Y to ground):   I2 = i0 exp((V(Y) - vy) / s2) f(V(Y)) / f(vy),   f(V) = 1 - exp(-V / VT)
+   RB (Z to Y)
+   heads:              Ib into X, Ib into Z, Ib (1 - mc (Ib / i0 - 1)) into P,
+                       with Ib such that V(Z) - V(X) = vos
+   RP (P to ground), R2C (X to N), R2P (P to N), RT (N to VREF), R1 (VREF to ground)
+   RT:                 fixed segment, then five binary segments, each beside a
+                       switch of on-resistance ron while its pin is high
+   supply:             2 Ib + copy + iq
+
+The loop solves for the logarithm of Ib, so the dead state (Ib = 0) lies at
+minus infinity, and below 100 nA the loop sees an extra 0.3 V of error, as
+the start-up cell would push it; the model therefore has one solution. The
+drain factor f makes M2 soft at ff and 85 C, where Vgs2 is near 4 VT. The
+copy loss mc is the one thing the ideal circuit lacks: at ss, 1.1 V and
+85 C the heads run short of Vsd, and the copy into P falls by 0.07% for each
+1% that the branch current rises.
+
+Each value is a cubic in T - 27 C (resistors as a relative law) through four
+block simulations at -20, 15, 50 and 85 C, which the model bench makes in the
+same run and at the same corner as the comparison:
+
+* the core without its divider (core, both amplifiers, ptat_mirror and
+  startup), with P loaded by 1.9 MOhm to ground, then X also fed from 1 V
+  through 3.5 MOhm, then neither. These are close to the currents that R2P
+  draws from P and R2C feeds into X. The change of V(P) with the load gives
+  RP as P sees it and the copy current, which defines i0. RB is
+  (V(Z) - V(Y)) / i0, and the feed moves the branch current by the ratio of
+  the drops across RB, which with V(X) and V(Y) gives s1 and s2;
+* the divider alone at all 32 codes, its arms held at the core's voltages.
+  The taps between the segments of RT give each segment with its switch off
+  and on, because the ends of the leg show only the sum of a segment and its
+  switch. One on-resistance for the five switches leaves at most 0.07% of
+  RT at the trim code (up to 1.9% at other codes at slow, where the
+  switches' sources sit at different voltages).
+
+The bench then runs the model and the whole reference at the trim code that
+the trim search picks at 1.2 V and 27 C, at eight temperatures from -20 to
+85 C, on nominal devices. Sign-off run, extracted core and amplifiers:
+
+======  ====  ======================  ======================  ======================  =========
+Corner  Code  V_C, largest            V_P, largest            VREF, largest           Model TC
+              difference (mV)         difference (mV)         difference (mV)         (ppm/C)
+======  ====  ======================  ======================  ======================  =========
+tt      18    0.05                    0.21                    0.065                   22.1
+slow    10    0.02                    0.40                    0.051                   43.9
+fast    27    0.09                    0.56                    0.257                   40.3
+======  ====  ======================  ======================  ======================  =========
+
+The remaining error at fast lies between 40 and 85 C, where V_P of the model
+is up to 0.56 mV low. A fit with three temperatures and a quadratic law left
+0.44 mV there; the cubic through four brings it to 0.26 mV. With the summing arms open
+the model gives V_P = (RP / RB) dVgs exactly, which a unit test checks.
+
+Records too long for CI use the model. ``make sweep`` fits the model at the
+three corners and writes VREF against temperature at all 32 codes; its last
+run is recorded in the error budget.

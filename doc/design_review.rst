@@ -55,18 +55,20 @@ its fix and the test or run that covers it. Runs named ``signoff sim`` use
     through the Miller capacitor                                and prints the worse error                      still settles at 300.2 mV, the live-rail
                                                                                                                 start stays dead at 0.2 mV, and the bench's
                                                                                                                 trim search stops on a dead operating point
-13  One-pole core loop under 300 kHz gives about      medium    Crossover moved to 1.1 to 1.4 MHz (0.2 pF with   ``psrr_10k`` at every corner; ``loops``
-    30 dB of PSRR at 10 kHz                                     245 kOhm), 41 to 45 dB of loop gain at 10 kHz   row ``core_loop_gain_10k`` (36 dB). With the
-                                                                                                                first 1.35 pF: 25 to 29 dB of loop gain,
+13  One-pole core loop under 300 kHz gives about      medium    Crossover moved to 1.1 to 1.4 MHz (0.2 pF       ``psrr_10k`` at every corner; ``loops``
+    30 dB of PSRR at 10 kHz                                     with 245 kOhm), 41 to 45 dB of loop gain at     row ``core_loop_gain_10k`` (36 dB). With the
+                                                                10 kHz                                          first 1.35 pF: 25 to 29 dB of loop gain,
                                                                                                                 PSRR 26 to 28 dB, as the case predicted
 14  A trim in R1 cannot give +-9% range with 0.8%     medium    Trim moved to a series leg above a fixed R1;    Own row ``trim_step`` (1.2%) at every corner;
     steps around its centre                                     steps 0.8% to 1.1%, range -15% to +15% at tt,   code table at tt (32 operating points):
                                                                 search picks the nearer code                    255 to 344 mV; nearest-code search in
                                                                                                                 ``trim``
-15  A model that sums V_C and V_P as stiff sources    high      The model is a network of M1, the mirrored      Not built yet: the Verilog-A model and its
-    misses the divider loading, 3.8 to 4.7 mV at the            PTAT current, RP and the divider resistors      bench are the next work;
-    ends of the range                                                                                           ``model_agreement`` and the model stand in
-                                                                                                                signoff/pending
+15  A model that sums V_C and V_P as stiff sources    high      The model is a network of M1, M2, RB, the       ``model_agreement``: 0.065, 0.051 and
+    misses the divider loading, 3.8 to 4.7 mV at the            copied PTAT current into RP, both arms, the     0.257 mV at tt, slow and fast on the
+    ends of the range                                           trimmed leg and R1; its parameters come from    extracted cells; the model bench prints
+                                                                the core with P loaded and X fed as the arms    V_C, V_P and VREF of both at eight
+                                                                do, and from the divider's taps                 temperatures; a unit test with the arms
+                                                                                                                open gives V_P = (RP / RB) dVgs
 16  Live-rail start at ss, 1.1 V, -20 C with the      medium    In the built circuit X, Z and Y rose together   ``startup_dead_rail``: 240 starts on the
     composite pair: the error amplifier overshoots              within 0.1 us, and the relaxation came from     extracted core, each firing the injector
     the core and starts a relaxation                            the error amplifier starting unbiased           once, lowest V(g) 0.305 V and highest V(A)
@@ -93,17 +95,17 @@ the specification's ranges, with the core and both amplifiers extracted:
 startup``), every crossing at 1.1 V. The trim bench checks the live state of
 every operating point it takes.
 
-=============  =========  =========  ==========  ===========  ==========  =========  ========  ===========
+=============  =========  =========  ==========  ===========  =========  =========  ========  ===========
 Crossing       VREF (mV)  TC         PM core,    Core-loop    PSRR       Start-up    MP1 Vsd   V(Q) - V(A)
                trimmed    (ppm/C)    mirror      gain 10 kHz  10 kHz     error       (mV)      (mV)
-=============  =========  =========  ==========  ===========  ==========  =========  ========  ===========
+=============  =========  =========  ==========  ===========  =========  =========  ========  ===========
 ss wcs -20 C   300.70     45.5       104, 73     42.6 dB      45.1 dB    0.16%       346       2.2
 ff bcs 85 C    299.86     36.2       102, 96     42.4 dB      43.9 dB    0.44%       302       0.6
 ss bcs -20 C   297.49     36.2       100, 68     44.6 dB      47.8 dB    0.46%       334       2.8
 ss bcs 85 C    297.49     36.2       107, 99     35.1 dB      27.0 dB    0.46%       224       6.4
 ff wcs -20 C   300.97     121.3      82, 78      44.8 dB      47.3 dB    0.15%       418       -1.6
 ff wcs 85 C    297.15     121.3      103, 92     42.8 dB      45.6 dB    1.12%       322       -0.5
-=============  =========  =========  ==========  ===========  ==========  =========  ========  ===========
+=============  =========  =========  ==========  ===========  =========  =========  ========  ===========
 
 Every block works at every crossing, each start fires the injector once, and
 the TC stays within its row (ff with wcs resistors is the worst at
@@ -114,6 +116,15 @@ and the bias amplifier's pair nears triode (mirror-loop gain 23.9 dB against
 55 dB at the slow corner). V(A) - V(X) follows dVgs RS / RB, a ratio, so
 we expect the same with wcs resistors (not run). Two trial mends on the schematic were not
 enough: a bias-amplifier load of 8 um / 4 um gave 28.6 dB, and a pair of
-1 um / 8 um 28.3 dB. The fix is a lower V(A) at ss and hot (a smaller RS/RB,
-with V_P and the divider re-tuned to keep MNc's Vds), which is a change of
-the core's operating point. The case is listed in signoff/pending.
+1 um / 8 um 28.3 dB. A third trial lowered V(A) and V_P together on paper:
+RS 820 um instead of 980 um, RP 1200 um, R2P 1373 um to keep the zero-TC
+weight and R1 7780 um to keep the code. On the schematic at ss, bcs, 1.1 V,
+85 C it made matters worse: V(N) rose against V(X), R2C fed more current
+into X, the branch current rose by about 10% (15.5 uA supply), V(A) went up
+to 0.93 V and left MP1 165 mV, and the PSRR fell to 12.0 dB with 10.2 dB of
+core-loop gain at 10 kHz (``signoff sim benches/crossings.toml psrr loops
+trim --corner ss_bcs_hot --schematic`` on the changed netlist). A lower V(A)
+needs the loading of X by the divider taken into the redesign, which is a
+change of the core's operating point and of its drawn resistors. After
+three recorded attempts the case stays listed in signoff/pending with
+27.0 dB as built and 28.6 dB as the best trial.

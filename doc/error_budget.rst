@@ -73,7 +73,7 @@ Spread at the corners
 From the same sign-off run, at 1.1 V and 27 C with 40 samples a corner:
 
 =======  =====================  ==============================  =========================
-Corner   Untrimmed sigma/mean   Trimmed VREF, least to greatest  Trim codes
+Corner   Untrimmed sigma/mean   Trimmed VREF range              Trim codes
 =======  =====================  ==============================  =========================
 tt       0.89%                  298.45 to 301.36 mV             16 to 20
 slow     0.83%                  298.53 to 301.09 mV             7 to 12
@@ -103,3 +103,37 @@ dead-rail start, slow, 85 C, 3%     0 of 300   1.15% (sample 145)
 
 Every one of the 300 starts fired the injector once from the live rail, and
 the highest-current sample (124, 9.72 uA) kept 214 mV of Vsd on MP1.
+
+Prediction from the model
+-------------------------
+
+``make sweep`` fits the Verilog-A model at the three corners (the model bench
+of the sign-off configuration, extracted core and amplifiers), writes VREF
+at all 32 codes from -20 to 85 C in steps of 5 C into build/sweep/, and
+predicts the trimmed spread from the shares above. It takes the three
+shares of the last sign-off run (1.89, 1.40 and 0.27 mV, 2.37 mV in
+quadrature, 0.79% of 300 mV), scales the model's output at every code by
+1 + delta for 100,000 parts with delta drawn from that sigma (seed 1),
+trims each at 27 C to the nearest code, and follows it over temperature at
+that code. Mismatch thus moves every code and temperature alike, and the
+trim is taken at each corner's own supply, because the model holds the
+supply of its fit. Its last run gave:
+
+=======  =================  ==========  ===================  =================  ==============  ======
+Corner   VREF at 27 C,      Box TC,     Trimmed at 27 C      Outside 297 to     Worst part,     Codes
+         code 0 to 31 (mV)  any code                         303 mV             -20 to 85 C
+=======  =================  ==========  ===================  =================  ==============  ======
+tt       256.10 to 343.04   21.8 to     298.48 to 301.54 mV  0 of 100,000       0.74% off       14 to
+                            23.4 ppm/C                                                          21
+slow     276.56 to 369.94   41.8 to     298.55 to 301.45 mV  0 of 100,000       0.95% off       6 to 13
+                            45.3 ppm/C
+fast     234.84 to 314.53   39.6 to     298.38 to 301.62 mV  0 of 100,000       0.96% off       23 to
+                            40.7 ppm/C                                                          30
+=======  =================  ==========  ===================  =================  ==============  ======
+
+The prediction agrees with the 300-sample yield run (0 failing, codes 16 to
+20, 7 to 12 and 24 to 29) and shows that the box TC hardly depends on the
+code, as the zero-TC condition on R2C/R2P alone promises. It leaves out how
+mismatch changes the TC of each part, so the margin over temperature (down to
+0.04% at fast) is no yield figure: the dead-rail start row
+holds every sample to 3% at both temperature ends.

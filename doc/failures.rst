@@ -155,3 +155,62 @@ plain transient ramp settled there live at 324.05 mV. The line bench is now
 a transient: the supply ramps to 1.1 V, steps to 1.32 V, and VREF is
 averaged at the end of each plateau. At tt and fast it gives the same figure
 as the two operating points did (0.348 and 0.465 %/V).
+
+The model found the dead state
+------------------------------
+
+The first model solved the branch current as a plain node voltage with the
+error amplifier as a nullor. At -20 and 27 C the operating point came out at
+Ib = 0.2 nA and VREF = 0.2 mV: with X loaded through R2C, R1 and the leg,
+Ib = 0 is an equilibrium of the network as it is of the circuit. The loop
+now solves for ln(Ib / i0), so Ib = 0 is out of reach, the devices carry a
+drain factor that makes their current zero at zero volts, and below 100 nA
+the loop sees an extra 0.3 V of error, as the start-up cell would push it.
+The model bench also refuses a model whose branch current is below 0.5 uA.
+
+Current sources vanished under the transient op
+------------------------------------------------
+
+The core fixture first fed X and loaded P with ideal current sources. At
+slow, -20 C, Newton failed and the op fell back to optran, and the printed
+point showed no trace of the sources (a 0 V meter in series read 0 A), so
+the fit read RP as -63 Ohm. ngspice 45 leaves current sources at zero after
+its transient op. The fixture now feeds X from 1 V through 3.5 MOhm and loads
+P with 1.9 MOhm to a 0 V source, and the bench reads both currents back.
+
+The trimmed leg cannot be fitted at its ends
+--------------------------------------------
+
+A least-squares fit of the fixed segment, five segments and one switch
+resistance to RT at all 32 codes converged to a fixed segment of 103 kOhm
+against 97 kOhm on exact test data. Seen from its ends, the leg shows only
+RT(0) and the drop of each bit, so every switch resistance fits equally
+well. The divider bench now reads the taps between the segments, which give
+each segment with its switch off and on.
+
+The unloaded fixture overstated the copy loss
+---------------------------------------------
+
+At ss, 1.1 V, 85 C the model's V_P was 3.2 mV above the transistors at a fit
+temperature. The copy into P loses gain as the branch current rises,
+because the heads run short of Vsd, and adding that loss from a fixture with
+P unloaded swung the error to -4.9 mV: with P unloaded MNc nearly left
+saturation, which the loaded circuit never sees. The fixture now loads P as
+R2P does in every case, and the difference at slow fell to 0.4 mV in V_P and
+0.05 mV in VREF.
+
+A quadratic temperature law was not enough
+------------------------------------------
+
+With each parameter quadratic through -20, 27 and 85 C the model was up to
+0.44 mV off at fast, between 40 and 70 C. The branch current and RP depart
+from a quadratic by up to 7e-4 (relative) between the fit points, which
+V_P = Ib RP doubles. A cubic through four temperatures cut that to 9e-5 and
+the difference to 0.26 mV.
+
+ngspice ignores an unknown model parameter
+------------------------------------------
+
+A card with a parameter that the module lacks ran without a word and used
+the default. The fit now checks every name of the card against the
+parameters that veriloga/satref.va declares before the model bench runs.

@@ -1,0 +1,213 @@
+satref datasheet
+================
+
+satref is a 300 mV voltage reference for IHP SG13G2, made of sg13_lv MOS,
+rppd resistors and MIM capacitors only. It runs from 1.1 to 1.32 V and from
+-20 to 85 C, and after one trim at 27 C and 1.2 V it holds 300 mV within 1%.
+It is meant to feed the LDO and the bias generator of a 2.4 GHz radio. The
+circuit is a low-voltage bandgap on a modified beta multiplier: a PTAT
+current from a grounded-source NMOS pair is mirrored into a resistor and
+summed with the CTAT gate-source voltage of the pair's single device in a
+resistor divider, whose series leg carries a 5-bit trim.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+               VDD
+     +----------+------------+-------------+------------------+
+    MP1(g)     MP4(g)       MPt(g)        error_amp           startup
+     | A        |            | Q          (+Z, -X) -> g        (senses g, kicks
+    RS1 RS2    bias leg     MNc <-- bias_ota (+Q, -A)          the core awake)
+     |   |     nb, pb        | P
+     X   Z                  RP            X -- R2C --+-- R2P -- P
+    M1   RB                  |                       N
+    (1)  Y                  VSS                      RT  <-- trim0..trim4
+         M2 (8)                                      VREF
+                                                     R1 to VSS
+
+Pins
+----
+
+=============  =========  ====================================================
+Pin            Type       Function
+=============  =========  ====================================================
+vdd            supply     1.1 to 1.32 V
+vss            ground
+vref           output     300 mV after trim; a MOS gate or a capacitor, no DC
+                          load (see the output section)
+trim0..trim4   input      trim code, trim0 the LSB; a pin at VDD is a 1, at
+                          VSS a 0; VREF rises with the code
+=============  =========  ====================================================
+
+Operating conditions
+--------------------
+
+==========================  ===========================================
+Supply                      1.1 to 1.32 V
+Temperature                 -20 to 85 C
+Trim                        once, at 27 C and 1.2 V
+Load on vref                up to 2 pF for the figures below, no DC current
+Trim pins                   static logic levels at VDD or VSS
+==========================  ===========================================
+
+Electrical characteristics
+--------------------------
+
+Each figure comes from the run named beside it. "Sign-off" is
+``signoff run signoff/satref.toml`` with the core, bias_ota and error_amp
+simulated from their extracted layouts (capacitance only) and the other
+three blocks from their schematics. The corners are tt (1.2 V, 27 C), slow
+(ss MOS, wcs passives, 1.1 V, -20 C) and fast (ff MOS, bcs passives,
+1.32 V, 85 C), and rows with mismatch use 40 fixed-seed samples a corner.
+"Model" marks a figure of the Verilog-A model, fitted in the same run.
+
+=====================================  ========  ========  ========  ======  ======================================
+Parameter                              Min       Typ       Max       Unit    Source and run
+=====================================  ========  ========  ========  ======  ======================================
+VREF, trimmed, nominal devices,        300.31    300.34    300.70    mV      extracted; sign-off, trim
+each corner's own supply and temp.
+VREF, trimmed, mismatch, 1.1 V, 27 C   298.37    300.00    301.39    mV      extracted; sign-off, trim, 120 samples
+Untrimmed sigma/mean, 1.1 V, 27 C      0.83      0.89      0.96      %       extracted; sign-off, untrimmed
+Temperature coefficient after trim,    18.8      18.8      45.5      ppm/C   extracted; sign-off, tc (box method)
+-20 to 85 C
+Line regulation, 1.1 to 1.32 V         0.35      0.35      0.46      %/V     extracted; sign-off, line
+PSRR at 10 kHz, 1.1 V, 2 pF            43.9      47.2      47.2      dB      extracted; sign-off, psrr
+Supply current, 1.2 V, 27 C, tt                  8.83                uA      extracted; sign-off, current
+Supply current, -20 to 85 C, every     6.33                12.00     uA      extracted; sign-off, model (transistor
+corner's own supply                                                          operating points)
+Settling within 1% after a 10 us       15.0      16.9      20.2      us      extracted; sign-off, settle
+supply ramp
+Error of a dead-rail start against     0.003     0.23      1.13      %       extracted; sign-off, startup, 240
+the 27 C trimmed value, 1.1 V,                                               starts a corner
+-20 and 85 C
+Phase margin, core loop                95.1      100.8     104.4     deg     extracted; sign-off, loops
+Phase margin, mirror loop              70.3      73.2      73.2      deg     extracted; sign-off, loops
+Output noise, 10 Hz to 100 kHz                   80.0                uVrms   extracted; sign-off, noise (.noise)
+Output resistance at the trim code,    442       751       1043      kOhm    model; ``make sweep``
+27 C
+Model against transistors, -20 to      0.051     0.065     0.257     mV      model; sign-off, model
+85 C, trim code
+=====================================  ========  ========  ========  ======  ======================================
+
+Typical values are those of tt. For the mismatch and start-up rows the
+typical value is the mean of the tt samples (40 parts, and 80 starts at
+the two temperatures). The supply current across temperature is read from
+the transistor operating points of the model bench, which runs the trimmed
+reference at eight temperatures at each corner.
+
+Trim
+----
+
+The output rises with the code by 0.8 to 1.1% a step. Trim once at 27 C
+and 1.2 V: measure VREF at the end codes, then bisect, and keep the code
+whose output is nearest to 300 mV (seven measurements). Code 18 is the
+untrimmed design point. At tt the model gives, at 27 C and 1.2 V (``make
+sweep``):
+
+====  =========  ====  =========  ====  =========  ====  =========
+Code  VREF (mV)  Code  VREF (mV)  Code  VREF (mV)  Code  VREF (mV)
+====  =========  ====  =========  ====  =========  ====  =========
+0     256.10     8     274.05     16    294.78     24    318.81
+1     258.16     9     276.40     17    297.51     25    322.00
+2     260.31     10    278.88     18    300.37     26    325.36
+3     262.44     11    281.31     19    303.21     27    328.68
+4     264.74     12    283.96     20    306.28     28    332.30
+5     266.93     13    286.49     21    309.22     29    335.76
+6     269.24     14    289.14     22    312.32     30    339.42
+7     271.51     15    291.77     23    315.38     31    343.04
+====  =========  ====  =========  ====  =========  ====  =========
+
+At the slow corner the range is 276.6 to 369.9 mV and at the fast corner
+234.8 to 314.5 mV, so the trim codes move to 6 to 13 and 23 to 30 for the
+spread that mismatch gives.
+
+Output
+------
+
+VREF is the tap of a resistor divider, so its output resistance is high:
+751 kOhm at tt (442 to 1043 kOhm over the corners, model). A DC load of R
+pulls VREF down by about Rout / R, so 0.1% allows no less than about
+1 GOhm. Drive the gate of a MOS input (the LDO's error amplifier) or buffer
+the output. A load capacitor adds a pole at 1 / (2 pi Rout C), 106 kHz for
+the 2 pF of the benches; a larger capacitor lowers the noise bandwidth but
+lengthens the settling in proportion (about 5 Rout C to 1%).
+
+Supply rejection and noise
+--------------------------
+
+At tt the rejection at low frequency is about 58 dB. It rests on the core
+loop, whose gain falls above a few kHz. At 10 kHz it is 43.9 dB or more at
+1.1 V, and at tt it has a minimum near 24 dB around 400 kHz before the
+output capacitor takes over. Below about 2 kHz the noise density falls as
+one over the square root of frequency, so flicker noise sets most of the
+integrated figure.
+
+.. image:: psrr.png
+.. image:: noise.png
+
+Temperature and spread
+----------------------
+
+.. image:: vref_temperature.png
+.. image:: vref_untrimmed.png
+
+Start-up
+--------
+
+The start-up cell senses the head gate and sinks current from it while the
+core is dead, and pulls the error amplifier's bias until the core is live.
+It needs no enable pin. The start below is the dead-rail start with the
+largest settled error of the sign-off run (10 us supply ramp, every node at
+0 V).
+
+.. image:: startup.png
+
+Layout
+------
+
+=========  ==========  ========================================
+Cell       Area        Contents
+=========  ==========  ========================================
+core       6751 um2    pair (3 x 3 common-centroid composite
+                       array), head array, RS1, RS2, RB, bias leg
+error_amp  2378 um2    two-stage Miller OTA
+bias_ota   1746 um2    five-transistor OTA with output RC
+=========  ==========  ========================================
+
+ptat_mirror, divider and startup are not drawn yet. Each drawn cell passes
+the kit's KLayout DRC with zero errors and matches its schematic in LVS.
+
+.. image:: layout_core.png
+.. image:: layout_error_amp.png
+.. image:: layout_bias_ota.png
+
+Behavioural model
+-----------------
+
+veriloga/satref.va has the pins of the top cell and is compiled with
+OpenVAF (``make model``). It is a network of M1 and M2 as exponential
+devices, RB, the branch current copied into P with RP, the two summing arms,
+the trimmed leg with its five switches and R1, so the loading of X and P by
+the divider, the code and the output resistance come out of the network.
+Its parameters are fitted at each corner from block simulations of the same
+netlist, and at the trim code it agrees with the transistors within
+0.065 mV at tt, 0.051 mV at slow and 0.257 mV at fast from -20 to 85 C.
+The model holds the supply at the value of its fit, so it carries neither
+line regulation nor supply rejection, and it does not model the start-up.
+
+Unmet figures
+-------------
+
+===================================================  ==========  ===========
+Figure                                               Limit       Best
+===================================================  ==========  ===========
+Output noise, 10 Hz to 100 kHz (stretch)             60 uVrms    80.0 uVrms
+PSRR at 10 kHz at ss, 1.1 V, 85 C with bcs passives  30 dB       27.0 dB
+(a crossing outside the sign-off corners)                        (28.6 dB in
+                                                                 a trial)
+===================================================  ==========  ===========
+
+The second case is run outside CI (``make crossings``); three recorded
+attempts to mend it are in the design review.

@@ -25,10 +25,12 @@ each of the eight M2 units are composites of five levels of five
                                                  R1 to VSS
 ```
 
-The design, its equations and the device facts behind every size are in
-doc/design.rst, the error budget and the yield record in
-doc/error_budget.rst, the review of the plan and the crossing runs in
-doc/design_review.rst, and the failures met on the way in doc/failures.rst.
+The datasheet for a designer who integrates satref is doc/datasheet.rst.
+The design, its equations, the device facts behind every size and the
+behavioural model are in doc/design.rst, the error budget, the yield record
+and the model's prediction in doc/error_budget.rst, the review of the plan
+and the crossing runs in doc/design_review.rst, and the failures met on the
+way in doc/failures.rst.
 
 ## Pins
 
@@ -72,9 +74,10 @@ slow (ss, wcs resistors, 1.1 V, -20 C) and fast (ff, bcs resistors, 1.32 V,
 | amplifier share of sigma | at most 2.0 mV | 1.40 mV | tt | extracted | met |
 | resistor share of sigma | at most 1.0 mV | 0.27 mV | tt | extracted | met |
 | integrated noise, 10 Hz to 100 kHz (stretch) | at most 60 uV | 80.0 uV | tt | extracted | missed |
-| model against transistors | at most 2 mV | no model yet | | | pending |
+| model against transistors, -20 to 85 C, trim code | at most 2 mV | 0.257 mV | fast | model and extracted | met |
 | own row: largest trim step at the trim point | at most 1.2% | 1.08% | fast | extracted | met |
 | own row: core-loop gain at 10 kHz | at least 36 dB | 42.6 dB | slow | extracted | met |
+| own row: TC of the model after trim | at most 200 ppm/C | 43.9 ppm/C | slow | model | met |
 
 "Extracted" means the run simulated the extracted core, bias_ota and error_amp
 with the schematics of the other three leaves. The specification states the
@@ -82,12 +85,21 @@ supply current on the schematic: with every block from its schematic the same
 bench gives 8.85 uA at tt (`signoff sim signoff/satref.toml current --corner
 tt --schematic`).
 
-The verdict of that run is SIGNOFF OPEN: the model, its planted fault and the
-datasheet stand in signoff/pending. The planted start-up fault of this
-configuration (a one-device sense pull-down) is caught by the PSRR row.
-At one crossing outside the sign-off corners (ss, 1.1 V, 85 C) the PSRR at
-10 kHz is 27.0 dB against 30 dB, so that case stands in signoff/pending too
-(see the crossings in doc/design_review.rst).
+"Model and extracted" compares the Verilog-A model, fitted in the same run
+from block simulations of the extracted netlists, with the whole reference
+on those netlists (see the behavioural model in doc/design.rst).
+
+Every row of the specification is met, and the verdict of that run is
+SIGNOFF OPEN only because one crossing outside the sign-off corners stands
+in signoff/pending: at ss, 1.1 V, 85 C with bcs passives the PSRR at 10 kHz
+is 27.0 dB against 30 dB, and three recorded attempts to mend it (best
+28.6 dB) are in the crossings of doc/design_review.rst. The noise stretch row
+is missed at 80.0 uV against 60 uV, which gates nothing.
+
+Two planted circuit faults run in this configuration, and both are caught: a
+one-device start-up sense pull-down fails the PSRR row, and R2P drawn at
+RP's width of 1 um fails the model's TC row, because the model takes its
+divider from the same netlist and follows the slip (647 ppm/C at tt).
 
 The drawn cells each have a configuration of kind analog, and each of those
 runs ends SIGNOFF PASS with zero DRC errors and an LVS match:
@@ -111,14 +123,13 @@ of it the `signoff run` of satref.
 ![Untrimmed spread](doc/vref_untrimmed.png)
 ![Core layout](doc/layout_core.png)
 
-The plots are written by `make plots` (doc/plots.py) from the logs of the
-last `signoff run`, and the layout pictures by `make layout-png`
-(layout/png.py).
+The plots are written by `make datasheet` (doc/plots.py, and layout/png.py
+for the layout pictures) from the logs of the last `signoff run`.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this
-machine, together with ngspice 45, KLayout with the kit's PCells and the IHP
+machine, together with ngspice 45, OpenVAF, KLayout with the kit's PCells and the IHP
 SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Only a `signoff run` whose last line
 is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
 is on the list in signoff/pending.
@@ -127,10 +138,13 @@ is on the list in signoff/pending.
 |---|---|
 | `make trim` | installs the Python packages, runs the trim search and VREF at tt, 1.2 V, 27 C, and prints the code and VREF |
 | `make layout` | draws core, bias_ota and error_amp into build/gds/ |
+| `make model` | compiles the Verilog-A model with OpenVAF into build/model/ |
 | `make rules` | runs the project's own LU.b and wide-metal spacing check on the drawn cells |
 | `make test` | installs the Python packages, runs the unit tests and the rule check, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges (outside CI) |
 | `make yield` | runs 300 fixed-seed samples of the trimmed output and of the hot start (outside CI) |
+| `make sweep` | fits the model at the three corners and writes VREF at every code over temperature, with the trimmed spread it predicts (outside CI, after a `signoff run`) |
+| `make datasheet` | redraws the datasheet's plots from the logs of the last `signoff run` |
 
 CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
 
@@ -140,8 +154,9 @@ CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
 |---|---|
 | circuits/ | one hand-written subcircuit a block, and the top cell satref.sp |
 | layout/ | the klayout.db script that draws the three cells, its helpers and the picture script |
+| veriloga/ | the Verilog-A model of the top cell |
 | benches/ | ngspice decks and the sign-off command benches |
-| satref/ | measurement code: trim search, box-method TC, loop gain, waveforms, ngspice runner, layout rules |
+| satref/ | measurement code: trim search, box-method TC, loop gain, waveforms, ngspice runner, layout rules, model fit, spread prediction |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, and the planted faults in tests/faults/ |
-| doc/ | design notes and plots |
+| doc/ | datasheet, design notes and plots |
