@@ -89,12 +89,12 @@ tt --schematic`).
 from block simulations of the extracted netlists, with the whole reference
 on those netlists (see the behavioural model in doc/design.rst).
 
-Every row of the specification is met, and the verdict of that run is
-SIGNOFF OPEN only because one crossing outside the sign-off corners stands
-in signoff/pending: at ss, 1.1 V, 85 C with bcs passives the PSRR at 10 kHz
-is 27.0 dB against 30 dB, and three recorded attempts to mend it (best
-28.6 dB) are in the crossings of doc/design_review.rst. The noise stretch row
-is missed at 80.0 uV against 60 uV, which gates nothing.
+Every row of the specification is met, and the run ends SIGNOFF PASS. The
+noise stretch row is missed at 80.0 uV against 60 uV, which gates nothing.
+One case of the project's own stays in signoff/pending: at the crossing of
+ss, 1.1 V and 85 C with bcs passives, outside the sign-off corners, the PSRR
+at 10 kHz is 27.0 dB against 30 dB, and three recorded attempts to mend it
+(best 28.6 dB) are in the crossings of doc/design_review.rst.
 
 Two planted circuit faults run in this configuration, and both are caught: a
 one-device start-up sense pull-down fails the PSRR row, and R2P drawn at
@@ -116,7 +116,7 @@ level left unstrapped), which its LVS catches. The project's own rule script
 and finds no violation; the farthest N+ point from a substrate tie is
 13.5 um (error_amp).
 
-The whole of `.ci/run` on a fresh clone took 18 min 25 s on 8 cores, nearly all
+The whole of `.ci/run` on a fresh clone took 24 min 43 s on 8 cores, nearly all
 of it the `signoff run` of satref.
 
 ![VREF over temperature](doc/vref_temperature.png)
