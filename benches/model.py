@@ -72,13 +72,13 @@ def divider_points(run, temp, core):
              f"cload out 0 {bench.LOAD}",
              ".control",
              f"option temp={temp}"]
+    probes = {"vc": "v(ctat)", "vp": "v(ptat)", "ic": "-i(vc)", "ip": "-i(vp)", "vn": "v(xdiv.n)",
+              **{f"vn{bit}": f"v(xdiv.n{bit})" for bit in range(5)}, "vout": "v(out)"}
     names = []
     for code in range(bench.CODES):
         for bit, level in enumerate(bench.code_bits(code)):
             lines.append(f"alter vtrim{bit} dc = {level * run.vdd:g}")
         lines.append("op")
-        probes = {"vc": "v(ctat)", "vp": "v(ptat)", "ic": "-i(vc)", "ip": "-i(vp)", "vn": "v(xdiv.n)",
-                  **{f"vn{bit}": f"v(xdiv.n{bit})" for bit in range(5)}, "vout": "v(out)"}
         keys = [f"{key}{code:02d}" for key in probes]
         lines += [f"let {key}{code:02d} = {vector}" for key, vector in probes.items()]
         lines.append("print " + " ".join(keys))
@@ -125,7 +125,7 @@ def fitted_card(run, code):
               f"  s1 {laws['s1'] * 1e3:.3f} mV  s2 {laws['s2'] * 1e3:.3f} mV  mc {laws['mc']:.4f}"
               f"  RB {laws['rb'] / 1e3:.3f} kOhm  RP {laws['rp'] / 1e3:.2f} kOhm"
               f"  RT error {leg_errors[code] * 1e6:+.0f} ppm at code {code},"
-              f" {divider[temp]['leg_residual'] * 1e6:.0f} ppm at worst")
+              f" {max(abs(error) for error in leg_errors.values()) * 1e6:.0f} ppm at worst")
     return model_fit.model_card(model_fit.model_parameters(core, divider), known=model_fit.module_parameters(SOURCE))
 
 

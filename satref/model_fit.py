@@ -1,4 +1,4 @@
-"""Parameters of the Verilog-A model from block simulations at three or more temperatures."""
+"""Parameters of the Verilog-A model from block simulations at four or more temperatures."""
 
 import math
 import re
@@ -125,7 +125,8 @@ def divider_resistors(points):
     that they deliver (ic, ip), and the voltages of N, of the taps between
     the segments of the leg (vn4 to vn0) and of VREF with no load. Every
     segment is read alone, because at its ends the leg shows only the sum of
-    a segment and its switch.
+    a segment and its switch. Returns the resistors and, for each code, the
+    relative error of the fitted leg against the measured one.
     """
     if not points:
         raise ModelFitError("no divider points")
@@ -163,7 +164,6 @@ def divider_resistors(points):
     segments = [resistors[f"rt{bit}"] for bit in range(BITS)]
     errors = {code: leg_value(code, resistors["rt_fixed"], segments, resistors["ron"]) / value - 1
               for code, value in leg.items()}
-    resistors["leg_residual"] = max(abs(error) for error in errors.values())
     return resistors, errors
 
 

@@ -118,7 +118,6 @@ def test_divider_gives_back_its_resistors():
     assert sorted(errors) == list(range(32)) and max(abs(error) for error in errors.values()) < 1e-9
     for name, value in RESISTORS.items():
         assert found[name] == pytest.approx(value, rel=1e-6), name
-    assert found["leg_residual"] < 1e-9
 
 
 def test_divider_gives_back_its_resistors_from_the_end_codes():
