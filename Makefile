@@ -55,10 +55,12 @@ sweep: setup model
 	signoff sim signoff/satref.toml model --out build/sweep
 	$(PYTHON) -m benches.sweep build/sweep/spec/model build/signoff/satref/spec/values.csv build/sweep
 
-# 300 fixed-seed samples, outside CI
-yield: setup
+# 300 fixed-seed samples, and the 10 ms ramp on 40 at the corner where the
+# ramps settle latest, outside CI
+yield: setup layout model
 	signoff sim signoff/satref.toml trim --samples 300 --out build/yield/trim
 	signoff sim signoff/satref.toml startup --samples 300 --corner slow --at temp=85 --out build/yield/startup
+	signoff sim benches/yield.toml ramp_10ms --samples 40 --corner slow_hot --at vdd=1.1 --at temp=-20,85 --out build/yield/ramp_10ms
 
 # each block's shortest benches at the crossings of the ranges, outside CI
 crossings: setup

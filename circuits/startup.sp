@@ -8,6 +8,12 @@ xmpd2 k1 vdd k2 vss sg13_lv_nmos w=0.15u l=40u    ; so the sense trips near 30% 
 xmpd3 k2 vdd k3 vss sg13_lv_nmos w=0.15u l=40u
 xmpd4 k3 vdd vss vss sg13_lv_nmos w=0.15u l=40u
 
+* hysteresis
+* Once released, the hold device adds to the sense current, so the loop's
+* first undershoot of the head current cannot fire the injector again. It
+* stays well below the pull-down, so a core that dies still fires it.
+xmhold s h vdd vdd sg13_lv_pmos w=0.15u l=120u   ; about a third of the pull-down
+
 * inverter
 xmph h s vdd vdd sg13_lv_pmos w=0.5u l=1u
 xmnh h s vss vss sg13_lv_nmos w=0.5u l=1u
@@ -16,8 +22,12 @@ xmnh h s vss vss sg13_lv_nmos w=0.5u l=1u
 * The kick biases the error amplifier before g falls, so its first stage
 * holds o1 against the Miller capacitor and the amplifier helps the start.
 * Without it o1 was driven below ground and the injector chattered for 8 us.
-xmi g h vss vss sg13_lv_nmos w=0.3u l=16u        ; about 1 uA, g falls in about 1 us
-xmk pb h vss vss sg13_lv_nmos w=0.3u l=16u       ; pulls pb toward its live level
+* The pb diode mirrors the kick twice into the amplifier's load on g, so the
+* kick is a quarter of the injector and the injector always wins by half its
+* current. An equal kick held g up against the injector on a slow supply
+* ramp when cold.
+xmi g h vss vss sg13_lv_nmos w=0.3u l=16u        ; 1 to 3 uA, g falls in about 1 us
+xmk pb h vss vss sg13_lv_nmos w=0.3u l=64u       ; a quarter of the injector
 
 cws s vss 5f
 .ends startup

@@ -158,11 +158,22 @@ Start-up
 
 The start-up cell senses the head gate and sinks current from it while the
 core is dead, and pulls the error amplifier's bias until the core is live.
-It needs no enable pin. The start below is the dead-rail start with the
-largest settled error of the sign-off run (10 us supply ramp, every node at
-0 V).
+It needs no enable pin, and once the core is live it is off: at the end of
+every start the injector and the kick carry at most 10 nA each (own rows of
+the sign-off run). The start below is the dead-rail start with the largest
+settled error of the sign-off run (10 us supply ramp, every node at 0 V).
 
 .. image:: startup.png
+
+The supply may rise in anything from 10 us to 10 ms. On ramps of 0.1, 1, 3
+and 10 ms the output reaches the value it holds on a steady supply at every
+corner, at 1.1 and 1.32 V and at -20 and 85 C (nominal devices). Below is
+the 10 ms ramp of the sign-off run whose output reached its 1% band latest.
+The injector works weakly while VDD is below about 0.6 V and is released
+there. The output reaches its 1% band between VDD = 0.85 V (fast, -20 C)
+and 1.08 V (slow_hot, 85 C, on the way to 1.32 V).
+
+.. image:: startup_ramp.png
 
 Layout
 ------

@@ -209,18 +209,40 @@ pair stays in saturation there.
 
 The start-up cell senses g with a PMOS a third of a head unit against a
 pull-down of four 0.15 um / 40 um devices in series (about 0.1 uA), and an
-inverter drives two devices from that sense node. While the core is dead the
-injector (0.3 um / 16 um) sinks about 1 uA from g, and a kick device of the
-same size pulls pb toward its live level. The kick matters: the error
-amplifier is biased from the core through pb, and without it the amplifier
-was still off when g fell, so the Miller capacitor drove its first stage
-below ground and the injector chattered for several us (see the design notes
-on failures). With the kick the amplifier helps the start, and every start
-fires the injector once. The start-up bench proves the cell from two dead
-states, a 10 us ramp with every node at 0 V and a live rail with g at VDD
-and every bias node at its dead value, and prints for each the settled
-error, the lowest V(g), the highest V(A), the number of injector firings, and
-MP1's Vsd and the supply current at the end.
+inverter from that sense node drives h, the gate of three devices. While the
+core is dead the injector (0.3 um / 16 um) sinks 1 to 3 uA from g, and a
+kick device (0.3 um / 64 um) pulls pb toward its live level. The kick
+matters: the error amplifier is biased from the core through pb, and without
+it the amplifier was still off when g fell, so the Miller capacitor drove
+its first stage below ground and the injector chattered for several us. Its
+size matters too. The pb diode mirrors the kick into the amplifier's load on
+g at 2:1, so a kick as large as the injector held g up against it on a slow
+supply ramp when cold. At a quarter of the injector the load takes at most
+half of the injector's current, and g always falls. A hold PMOS (0.15 um /
+120 um) with its gate on h adds about a third of the pull-down's current to
+the sense node once the injector is off. This hysteresis keeps the loop's
+first undershoot after the release from firing the injector again, and it
+stays below the pull-down, so a core that dies still fires it. Both failures
+are in the design notes on failures. Every start fires the injector once.
+
+The start-up bench proves the cell from two dead states, a 10 us ramp with
+every node at 0 V and a live rail with g at VDD and every bias node at its
+dead value. For each it prints the settled error, the lowest V(g), the
+highest V(A), the number of injector firings, MP1's Vsd and the supply
+current, and at the end V(h), the sense node's drop below VDD and the
+injector's and the kick's currents. Released means at most 10 nA in each.
+Off, each leaks under 1 nA (ff, 85 C), and 10 nA injected at g moves VREF by
+0.02 mV at tt. The ramps bench starts the part at code 18 on supply ramps of
+0.1, 1, 3 and 10 ms, with steps of at most 1 us (a 10 ms ramp with 2 us
+steps stopped at the release), and judges each end against the operating
+point from the live guess. Before the ramps it starts Newton at the state
+where the old cell stuck and requires the live core there, because that
+state was an equilibrium which a transient with coarse steps kept and one
+with fine steps left. On the extracted core and amplifiers every ramp settles
+within 0.002% at every corner, at 1.1 and 1.32 V and at -20 and 85 C, and the
+core reaches its band at VDD = 0.85 V (fast, cold) to 1.08 V (slow_hot, hot,
+1.32 V) on the 10 ms ramp (``signoff sim signoff/satref.toml ramps
+--samples 0 --at vdd=1.1,1.32 --at temp=-20,85``).
 
 Operating points in the benches
 -------------------------------

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work, again
-afterwards on three further cases, and once more in its second revision
-(the composite pair, the layout and the model, cases 15 to 18). Each failing case is kept here with
-its fix and the test or run that covers it. Runs named ``signoff sim`` use
+afterwards on three further cases, once more in its second revision
+(the composite pair, the layout and the model, cases 15 to 18), and then as
+built and in its third revision (cases 19 to 30, below the crossings). Each
+failing case is kept here with its fix and the test or run that covers it. Runs named ``signoff sim`` use
 ``signoff/satref.toml`` and are recorded with their result; rows judged by
 ``signoff run`` are named by row.
 
@@ -125,6 +126,57 @@ to 0.93 V and left MP1 165 mV, and the PSRR fell to 12.0 dB with 10.2 dB of
 core-loop gain at 10 kHz (``signoff sim benches/crossings.toml psrr loops
 trim --corner ss_bcs_hot --schematic`` on the changed netlist). A lower V(A)
 needs the loading of X by the divider taken into the redesign, which is a
-change of the core's operating point and of its drawn resistors. After
-three recorded attempts the case stays listed in signoff/pending with
-27.0 dB as built and 28.6 dB as the best trial.
+change of the core's operating point and of its drawn resistors. The
+crossing is now the sign-off corner slow_hot, and ``psrr_10k`` stays listed
+in signoff/pending there with these three attempts, 27.0 dB as built and
+28.6 dB as the best trial.
+
+The built design and its third revision
+---------------------------------------
+
+The landed design was read once more, and the third revision of the plan
+(the fourth corner, a lower V_P, the power-down pin and the drawn macro) was
+reviewed against it. Cases 28 and 30 came from runs of the landed netlist.
+Only cases 20 and 28 are closed so far, and the others are open with the
+work that will cover each.
+
+==  ================================================  ========  ==============================================  ===========================================
+#   Failing case                                      Severity  Fix, or reason for none                         Covered by
+==  ================================================  ========  ==============================================  ===========================================
+19  ss, 1.1 V, 85 C with bcs passives: V(A) leaves    high      Open. The operating point is planned anew with  Locked rows at the corner slow_hot:
+    MP1 224 mV and the bias amplifier's pair near               a lower V_P, on the network model first         ``psrr_10k`` 27.0 dB, ``line_regulation``
+    triode, PSRR 27.0 dB                                                                                        3.43 %/V and ``core_loop_gain_10k``
+                                                                                                                35.1 dB, listed in signoff/pending; own
+                                                                                                                rows on Vsd(MP1) and Vds(MNc) to come
+20  The injector's release is never judged, and a     medium    The start-up bench prints V(h) and the          ``startup_release``: 40 samples at fast,
+    partly-on injector passes every row at 1.32 V,              injector's and the kick's currents at the end   1.32 V, -20 C, at most 0.017 nA against
+    -20 C                                                       of every start; released means at most 10 nA    10 nA; ``startup_ramps_release`` on every
+                                                                in each                                         ramp; planted fault
+                                                                                                                ``startup_pulldown_release``
+21  The datasheet claims 1% over the whole range,     medium    Open. The datasheet is to state the accuracy    Yield record at both rails and both
+    which no run counted                                        that runs counted                               temperature ends, with the fourth corner
+22  The yield target ran at the corners' own          medium    Open. The targets are to pass the conditions    ``make crossings`` and ``make yield``,
+    conditions, and the crossing and yield tables               they record, and a script is to write the       with the fourth corner
+    are typed by hand                                           tables from the runs' values
+23  The PSRR and noise figures come from a solve      medium    Open. The ac and noise figures are to come      ``psrr`` and ``noise`` benches, with the
+    other than the one whose live state is checked              from a solve checked on itself                  fourth corner
+24  A lower V_P lowers S, and the top code reaches    high      Open. V_C is to be raised or the arms' share    Own trim-range rows, with the fourth
+    about 291 mV at ff against 297 mV                           cut to 3% or less                               corner
+25  With en low, o1 floats and the error              medium    Open. An NMOS from o1 to VSS gated by enb       Off-current row, with the power-down pin
+    amplifier's second stage sinks current from g
+26  slow_hot and the new start-up rows take a whole   medium    Open. Each landing records its CI time in the   CI time in the README; the wake-up inside
+    sign-off run toward an hour                                 README; the release row runs 40 samples at one  the start-up samples comes with the
+                                                                corner and the ramps on nominal devices         power-down pin
+27  A capacitor from g to VDD for the 10 kHz          low       Open. No such capacitor; the 10 kHz rejection   ``psrr_10k`` at slow_hot, with the fourth
+    rejection would take 30 to 120 pF                           rests on head room and loop gain                corner
+28  A 10 ms supply ramp when cold stops with the      high      The kick is a quarter of the injector, so the   ``startup_ramps``: ramps of 0.1, 1, 3 and
+    injector on and g held 0.41 V below VDD                     error amplifier's load it biases cannot hold g  10 ms at every corner, 1.1 and 1.32 V,
+                                                                against the injector, and a hold device gives   -20 and 85 C, nominal, every one settled;
+                                                                the sense hysteresis (design notes on           Newton from the old stuck state must find
+                                                                failures)                                       the live core; 10 ms ramp on 40 samples
+                                                                                                                in ``make yield``
+29  en drives about seven gates, 0.25 pF              low       Open. The datasheet and the abstract are to     Datasheet pin table, with the power-down
+                                                                give that load                                  pin
+30  At 2.4 GHz the heads rectify supply ripple        high      Open. g is to follow VDD above the loops'       Own RF-ripple row, with the fourth
+    (-1.7 mV of mean VREF at 20 mV)                             bandwidth, counted in the compensation          corner
+==  ================================================  ========  ==============================================  ===========================================

@@ -104,6 +104,21 @@ dead-rail start, slow, 85 C, 3%     0 of 300   1.15% (sample 145)
 Every one of the 300 starts fired the injector once from the live rail, and
 the highest-current sample (124, 9.72 uA) kept 214 mV of Vsd on MP1.
 
+The 10 ms supply ramp runs on 40 samples at slow_hot, 1.1 V, at -20 and
+85 C, where the ramps of the sign-off run reach their settled band latest
+(``signoff sim benches/yield.toml ramp_10ms --samples 40 --corner slow_hot
+--at vdd=1.1 --at temp=-20,85``, the last line of ``make yield``, 11 min on
+8 cores). Each sample is judged against its own operating point at code 18:
+
+=====================  =========  ===============  ===================  ====================
+Case                   Failing    Worst error      Settled from VDD     Injector, kick at end
+=====================  =========  ===============  ===================  ====================
+10 ms ramp, -20 C, 1%  0 of 40    0.0000%          0.887 to 0.951 V     at most 0.0004 nA
+10 ms ramp, 85 C, 1%   0 of 40    0.0011% (22)     1.032 to 1.069 V     at most 0.069 nA
+=====================  =========  ===============  ===================  ====================
+
+Newton from the old stuck state found the live core in all 80.
+
 Prediction from the model
 -------------------------
 

@@ -13,6 +13,41 @@ against the error amplifier (V(Z) - V(X) = 16 mV, 13.9 uA supply). Four such
 devices in series sink about 0.1 uA, and the sense now trips near a third of
 the nominal current.
 
+A cold core held by the error amplifier's load
+----------------------------------------------
+
+On a 10 ms supply ramp from 0 V at tt, 1.1 V, -20 C (code 18) the output
+stopped at 94 mV, at ss with wcs passives at 70 mV, and at ss, 1.32 V at
+104 mV. The core started in part near VDD = 0.5 V, collapsed between 0.6 and
+0.9 V, and stayed with the injector fully on and g 0.385 V below VDD. The
+device currents at 1.1 V (schematic, 10 us steps) show the fight: the
+injector sank 2.95 uA from g and the error amplifier's second stage 0.94 uA,
+while the amplifier's load, whose gate is pb, sourced 3.89 uA into g. The
+kick was as large as the injector and pulled 2.09 uA through the pb diode,
+which the 2:1 load mirrored into g, so the heads at 0.385 V of Vsg carried
+0.04 uA each. Newton started at that state stays there (VREF 93.7 mV), and a
+transient from it with 50 ns steps leaves it after 25 us, so it is an
+equilibrium that is only just unstable, and 10 us steps hold it. The same
+cell had a second weak spot at the high rail when cold: at ss, 1.32 V,
+-20 C the operating point from the live guess settled 7.4% low with
+V(Z) - V(X) = -4.9 mV, just inside the live-state check, and live-rail
+starts at ss and ff, 1.32 V, -20 C fired the injector 39 times and had not
+settled after 60 us.
+
+The kick is now 0.3 um / 64 um, a quarter of the injector, so the load can
+mirror at most half the injector's current into g. On its own that made the
+live-rail start chatter (40 firings at ss, 1.1 V, -20 C), because the loop's
+first undershoot after the release took the sense node back through the
+inverter's threshold. A hold PMOS (0.15 um / 120 um, gate on h) now adds
+about a third of the pull-down's current to the sense node once the injector
+is off. That gives the sense hysteresis and stays below the pull-down, so a
+core that dies still fires the injector (a dead core with the sense node
+held at VDD still started at three corners on the schematic). Every start
+now fires once, Newton from the old stuck state
+finds the live core, and ramps from 100 us to 10 ms settle at every corner,
+both rails and both temperature ends (own rows startup_ramps and
+startup_ramps_release), with the injector and the kick below 1 nA at the end.
+
 V_C did not fall with temperature
 ---------------------------------
 

@@ -65,8 +65,11 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def testbench(run, code, vdd, supply="dc", netlist=None, extra=()):
-    """Deck lines up to the analysis: models, cells, top, supply, trim pins and load."""
+def testbench(run, code, vdd, supply="dc", netlist=None, extra=(), ramp=RAMP):
+    """Deck lines up to the analysis: models, cells, top, supply, trim pins and load.
+
+    supply is "dc", or "ramp" for a linear rise from 0 V over ramp seconds.
+    """
     lines = [f"* satref at code {code}, {vdd} V",
              f".include {run.header}",
              f".include {netlist or run.netlist}",
@@ -75,7 +78,7 @@ def testbench(run, code, vdd, supply="dc", netlist=None, extra=()):
     if supply == "dc":
         lines.append(f"vsup vin 0 dc {vdd}")
     elif supply == "ramp":
-        lines.append(f"vsup vin 0 pwl(0 0 {RAMP:g} {vdd})")
+        lines.append(f"vsup vin 0 pwl(0 0 {ramp:g} {vdd})")
     else:
         raise ValueError(f"unknown supply '{supply}'")
     lines.append(f"rsup vin vdd {SUPPLY_OHMS}")

@@ -52,6 +52,7 @@ def test_testbench_drives_pins_of_the_code():
 
 def test_testbench_ramp_and_unknown_supply():
     assert "vsup vin 0 pwl(0 0 1e-05 1.2)" in bench.testbench(Run(), 0, 1.2, supply="ramp")
+    assert "vsup vin 0 pwl(0 0 0.01 1.32)" in bench.testbench(Run(), 0, 1.32, supply="ramp", ramp=10e-3)
     with pytest.raises(ValueError):
         bench.testbench(Run(), 0, 1.2, supply="step")
 

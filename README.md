@@ -142,7 +142,7 @@ is on the list in signoff/pending.
 | `make rules` | runs the project's own LU.b and wide-metal spacing check on the drawn cells |
 | `make test` | installs the Python packages, runs the unit tests and the rule check, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges (outside CI) |
-| `make yield` | runs 300 fixed-seed samples of the trimmed output and of the hot start (outside CI) |
+| `make yield` | runs 300 fixed-seed samples of the trimmed output and of the hot start, and the 10 ms supply ramp on 40 samples at slow_hot (outside CI) |
 | `make sweep` | fits the model at the three corners and writes VREF at every code over temperature, with the trimmed spread it predicts (outside CI, after a `signoff run`) |
 | `make datasheet` | redraws the datasheet's plots from the logs of the last `signoff run` |
 
