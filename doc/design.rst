@@ -280,7 +280,7 @@ fitted. Its elements are:
    supply:             2 Ib + copy + iq
 
 The loop solves for the logarithm of Ib, so the dead state (Ib = 0) lies at
-minus infinity, and below 100 nA the loop sees an extra 0.3 V of error, as
+minus infinity, and below 100 nA the loop sees an extra 1 V of error, as
 the start-up cell would push it; the model therefore has one solution. The
 drain factor f makes M2 soft at ff and 85 C, where Vgs2 is near 4 VT. The
 copy loss mc is the one thing the ideal circuit lacks: at ss, 1.1 V and

@@ -200,8 +200,16 @@ Ib = 0.2 nA and VREF = 0.2 mV: with X loaded through R2C, R1 and the leg,
 Ib = 0 is an equilibrium of the network as it is of the circuit. The loop
 now solves for ln(Ib / i0), so Ib = 0 is out of reach, the devices carry a
 drain factor that makes their current zero at zero volts, and below 100 nA
-the loop sees an extra 0.3 V of error, as the start-up cell would push it.
+the loop sees an extra error, as the start-up cell would push it.
 The model bench also refuses a model whose branch current is below 0.5 uA.
+
+That extra error was 0.3 V at first, and it was not enough once the
+planted R2P fault ran at slow_hot: the wider R2P loads X so much at low
+current that V(Z) - V(X) reached the start-up term, and the model sat at
+Ib = 65 nA at -20 C and 98 nA at -5 C (VREF 40 mV) while it was live from
+10 C up. The bench refused it, so model_tc was not measured there and the
+fault was not caught. With 1 V the same card is live at every temperature,
+and at the live current the term adds under 1 uV.
 
 Current sources vanished under the transient op
 ------------------------------------------------
