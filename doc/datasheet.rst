@@ -56,43 +56,54 @@ Electrical characteristics
 --------------------------
 
 Each figure comes from the run named beside it. "Sign-off" is
-``signoff run signoff/satref.toml`` with the core, bias_ota and error_amp
-simulated from their extracted layouts (capacitance only) and the other
-three blocks from their schematics. The corners are tt (1.2 V, 27 C), slow
-(ss MOS, wcs passives, 1.1 V, -20 C) and fast (ff MOS, bcs passives,
-1.32 V, 85 C), and rows with mismatch use 40 fixed-seed samples a corner.
-"Model" marks a figure of the Verilog-A model, fitted in the same run.
+``signoff run signoff/satref.toml`` of the last clean-clone CI run, with the
+core, bias_ota and error_amp simulated from their extracted layouts
+(capacitance only) and the other three blocks from their schematics. The
+corners are tt (1.2 V, 27 C), slow (ss MOS, wcs passives, 1.1 V, -20 C),
+fast (ff MOS, bcs passives, 1.32 V, 85 C) and slow_hot (ss MOS, bcs
+passives, 1.1 V, 85 C), and rows with mismatch use 40 fixed-seed samples a
+corner. "Model" marks a figure of the Verilog-A model, fitted in the same
+run.
 
 =====================================  ========  ========  ========  ======  ======================================
 Parameter                              Min       Typ       Max       Unit    Source and run
 =====================================  ========  ========  ========  ======  ======================================
-VREF, trimmed, nominal devices,        300.31    300.34    300.70    mV      extracted; sign-off, trim
+VREF, trimmed, nominal devices,        297.49    300.34    300.70    mV      extracted; sign-off, trim
 each corner's own supply and temp.
-VREF, trimmed, mismatch, 1.1 V, 27 C   298.37    300.00    301.39    mV      extracted; sign-off, trim, 120 samples
-Untrimmed sigma/mean, 1.1 V, 27 C      0.83      0.89      0.96      %       extracted; sign-off, untrimmed
+VREF, trimmed, mismatch, 1.1 V, 27 C   298.37    300.00    301.39    mV      extracted; sign-off, trim, 160 samples
+Untrimmed sigma/mean, 1.1 V, 27 C      0.82      0.89      0.96      %       extracted; sign-off, untrimmed
 Temperature coefficient after trim,    18.8      18.8      45.5      ppm/C   extracted; sign-off, tc (box method)
 -20 to 85 C
-Line regulation, 1.1 to 1.32 V         0.35      0.35      0.46      %/V     extracted; sign-off, line
-PSRR at 10 kHz, 1.1 V, 2 pF            43.9      47.2      47.2      dB      extracted; sign-off, psrr
-Supply current, 1.2 V, 27 C, tt                  8.83                uA      extracted; sign-off, current
+Line regulation, 1.1 to 1.32 V,        0.30      0.69      3.43      %/V     extracted; sign-off, line; the maximum
+-20 and 85 C                                                                 (slow_hot, 85 C) misses the 2 %/V limit
+PSRR at 10 kHz, 1.1 V, 2 pF,           27.0      41.7      50.2      dB      extracted; sign-off, psrr; the minimum
+-20 and 85 C                                                                 (slow_hot, 85 C) misses the 30 dB limit
+Supply current, 1.2 V, 27 C, tt                  8.84                uA      extracted; sign-off, current
 Supply current, -20 to 85 C, every     6.33                12.00     uA      extracted; sign-off, model (transistor
 corner's own supply                                                          operating points)
-Settling within 1% after a 10 us       15.0      16.9      20.2      us      extracted; sign-off, settle
+Settling within 1% after a 10 us       15.0      17.0      19.2      us      extracted; sign-off, settle
 supply ramp
-Error of a dead-rail start against     0.003     0.23      1.13      %       extracted; sign-off, startup, 240
-the 27 C trimmed value, 1.1 V,                                               starts a corner
+Error of a dead-rail start against     0.003     0.23      1.34      %       extracted; sign-off, startup, 320
+the 27 C trimmed value, 1.1 V,                                               starts, 80 a corner
 -20 and 85 C
-Phase margin, core loop                95.1      100.8     104.4     deg     extracted; sign-off, loops
-Phase margin, mirror loop              70.3      73.2      73.2      deg     extracted; sign-off, loops
+Error after supply ramps of 0.1, 1,    0         0.0001    0.0016    %       extracted; sign-off, ramps, nominal
+3 and 10 ms, against the steady                                              devices
+supply, 1.1 and 1.32 V, -20 and 85 C
+Injector and kick current after a      0.0003    0.12      0.89      nA      extracted; sign-off, ramps
+start, nominal devices
+Phase margin, core loop, 1.1 and       83.4      96.6      108.6     deg     extracted; sign-off, loops
+1.32 V, -20 and 85 C
+Phase margin, mirror loop              64.3      79.5      100.7     deg     extracted; sign-off, loops
 Output noise, 10 Hz to 100 kHz                   80.0                uVrms   extracted; sign-off, noise (.noise)
-Output resistance at the trim code,    442       751       1043      kOhm    model; ``make sweep``
+Output resistance at the trim code,    442       751       1043      kOhm    model; ``make sweep``, three corners
 27 C
 Model against transistors, -20 to      0.051     0.065     0.257     mV      model; sign-off, model
 85 C, trim code
 =====================================  ========  ========  ========  ======  ======================================
 
-Typical values are those of tt. For the mismatch and start-up rows the
-typical value is the mean of the tt samples (40 parts, and 80 starts at
+Typical values are those of tt, and the mean of tt's conditions where a row
+runs at several supplies or temperatures. For the mismatch and start-up rows
+the typical value is the mean of the tt samples (40 parts, and 80 starts at
 the two temperatures). The supply current across temperature is read from
 the transistor operating points of the model bench, which runs the trimmed
 reference at eight temperatures at each corner.

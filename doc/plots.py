@@ -116,7 +116,7 @@ def draw_untrimmed(axes):
 
 def draw_psrr(axes):
     for corner, label in CORNERS.items():
-        frequency, rejection = curve(RUN / "psrr" / f"{corner}_temp_85.0_vdd_1.1" / "psrr_curve.txt")
+        frequency, rejection = curve(RUN / "psrr" / f"{corner}_temp_85_vdd_1.1" / "psrr_curve.txt")
         axes.plot(frequency, rejection, label=f"{label.split(',')[0]}, 1.1 V, 85 C")
     axes.plot([1e4], [30], marker="v", color="black", linestyle="none", label="limit at 10 kHz")
 
@@ -136,7 +136,7 @@ def draw_startup(axes):
     time = record["time"] * 1e6
     for probe, label in [("v(vdd)", "VDD"), ("v(xdut.g)", "head gate g"), ("v(xdut.a)", "A"), ("v(vref)", "VREF")]:
         axes.plot(time, record[probe], label=label)
-    axes.text(0.98, 0.6, f"{folder.name}\nsettled error {error:.2f}%", transform=axes.transAxes,
+    axes.text(0.98, 0.05, f"{folder.name}\nsettled error {error:.2f}%", transform=axes.transAxes,
               ha="right", fontsize=7)
 
 

@@ -46,38 +46,42 @@ at 1.2 V and 27 C and picks the code nearest to 300 mV.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/satref.toml` (its
-build/signoff/satref/spec/table.md), with the core, bias_ota and error_amp
-simulated from their extracted layouts (capacitance only) and ptat_mirror,
-divider and startup from their schematics with estimated wire loads. The
-sign-off table writes "on the schematic" on every row because three leaves
-have no layout; the run's own note names them. Corners are tt (1.2 V, 27 C),
-slow (ss, wcs resistors, 1.1 V, -20 C) and fast (ff, bcs resistors, 1.32 V,
+Every figure below comes from `signoff run signoff/satref.toml` of the last
+clean-clone CI run (its build/signoff/satref/spec/table.md and values.csv),
+with the core, bias_ota and error_amp simulated from their extracted layouts
+(capacitance only) and ptat_mirror, divider and startup from their schematics
+with estimated wire loads. The sign-off table writes "on the schematic" on
+every row because three leaves have no layout; the run's own note names
+them. Corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.1 V, -20 C),
+fast (ff, bcs passives, 1.32 V, 85 C) and slow_hot (ss, bcs passives, 1.1 V,
 85 C). Rows with mismatch use 40 fixed-seed samples at each corner.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
 | trimmed VREF at typical | 297 to 303 mV | 300.34 mV | tt | extracted | met |
-| trimmed VREF at every corner | 293.5 to 306.5 mV | 300.70 mV | slow | extracted | met |
-| trimmed VREF, mismatch, 1.1 V, 27 C | 297 to 303 mV | 298.37 mV (120 of 120 inside) | fast, sample 7 | extracted | met |
+| trimmed VREF at every corner | 293.5 to 306.5 mV | 297.49 mV | slow_hot | extracted | met |
+| trimmed VREF, mismatch, 1.1 V, 27 C | 297 to 303 mV | 298.37 mV (160 of 160 inside) | fast, sample 7 | extracted | met |
 | untrimmed sigma/mean, 1.1 V, 27 C | at most 1.33% | 0.96% | fast | extracted | met |
-| dead-rail start, error at -20 and 85 C, 1.1 V | at most 3% | 1.13% (240 of 240 inside) | slow, 85 C, sample 32 | extracted | met |
+| dead-rail start, error at -20 and 85 C, 1.1 V | at most 3% | 1.34% (320 of 320 inside) | slow_hot, 85 C, sample 32 | extracted | met |
 | TC after trim, -20 to 85 C | at most 200 ppm/C | 45.5 ppm/C | slow | extracted | met |
-| line regulation, 1.1 to 1.32 V | at most 2 %/V | 0.46 %/V | fast | extracted | met |
-| PSRR at 10 kHz, 1.1 V, 2 pF | at least 30 dB | 43.9 dB | fast | extracted | met |
-| PSRR at 10 kHz (stretch) | at least 40 dB | 43.9 dB | fast | extracted | met |
-| supply current, tt | at most 10 uA | 8.83 uA | tt | extracted | met |
-| settling after a 10 us ramp | at most 100 us | 20.2 us | slow | extracted | met |
-| phase margin, core loop | at least 50 deg | 95.1 deg | fast | extracted | met |
-| phase margin, mirror loop | at least 50 deg | 70.3 deg | fast | extracted | met |
+| line regulation, 1.1 to 1.32 V, -20 and 85 C | at most 2 %/V | 3.43 %/V (1.81 %/V elsewhere) | slow_hot, 85 C | extracted | missed, pending |
+| PSRR at 10 kHz, 1.1 V, 2 pF, -20 and 85 C | at least 30 dB | 27.0 dB (31.1 dB elsewhere) | slow_hot, 85 C | extracted | missed, pending |
+| PSRR at 10 kHz (stretch) | at least 40 dB | 27.0 dB | slow_hot, 85 C | extracted | missed |
+| supply current, tt | at most 10 uA | 8.84 uA | tt | extracted | met |
+| settling after a 10 us ramp | at most 100 us | 19.2 us | slow | extracted | met |
+| phase margin, core loop, 1.1 and 1.32 V, -20 and 85 C | at least 50 deg | 83.4 deg | fast, 1.1 V, -20 C | extracted | met |
+| phase margin, mirror loop, 1.1 and 1.32 V, -20 and 85 C | at least 50 deg | 64.3 deg | slow_hot, 1.32 V, -20 C | extracted | met |
 | pair and mirror share of sigma | at most 2.5 mV | 1.89 mV | tt | extracted | met |
 | amplifier share of sigma | at most 2.0 mV | 1.40 mV | tt | extracted | met |
 | resistor share of sigma | at most 1.0 mV | 0.27 mV | tt | extracted | met |
 | integrated noise, 10 Hz to 100 kHz (stretch) | at most 60 uV | 80.0 uV | tt | extracted | missed |
 | model against transistors, -20 to 85 C, trim code | at most 2 mV | 0.257 mV | fast | model and extracted | met |
 | own row: largest trim step at the trim point | at most 1.2% | 1.08% | fast | extracted | met |
-| own row: core-loop gain at 10 kHz | at least 36 dB | 42.6 dB | slow | extracted | met |
+| own row: core-loop gain at 10 kHz | at least 36 dB | 35.1 dB (42.6 dB elsewhere) | slow_hot | extracted | missed, pending |
 | own row: TC of the model after trim | at most 200 ppm/C | 43.9 ppm/C | slow | model | met |
+| own row: settled error after supply ramps of 0.1 to 10 ms, 1.1 and 1.32 V, -20 and 85 C | at most 1% | 0.0016% (16 of 16 settled) | fast, 1.1 V, -20 C | extracted | met |
+| own row: injector and kick current at the end of every ramp | at most 10 nA | 0.89 nA | fast, 1.32 V, 85 C | extracted | met |
+| own row: injector and kick current after the starts, 40 samples, 1.32 V, -20 C | at most 10 nA | 0.017 nA | fast, sample 13 | extracted | met |
 
 "Extracted" means the run simulated the extracted core, bias_ota and error_amp
 with the schematics of the other three leaves. The specification states the
@@ -89,17 +93,21 @@ tt --schematic`).
 from block simulations of the extracted netlists, with the whole reference
 on those netlists (see the behavioural model in doc/design.rst).
 
-Every row of the specification is met, and the run ends SIGNOFF PASS. The
-noise stretch row is missed at 80.0 uV against 60 uV, which gates nothing.
-One case of the project's own stays in signoff/pending: at the crossing of
-ss, 1.1 V and 85 C with bcs passives, outside the sign-off corners, the PSRR
-at 10 kHz is 27.0 dB against 30 dB, and three recorded attempts to mend it
-(best 28.6 dB) are in the crossings of doc/design_review.rst.
+The run ends SIGNOFF OPEN. Every row met at the three earlier corners is
+still met there, and three rows fail only at slow_hot, 1.1 V, 85 C, where
+the heads run short of Vsd: the PSRR row (with its three recorded attempts in the
+crossings of doc/design_review.rst, best 28.6 dB), line regulation and our
+own core-loop gain row. They stand in signoff/pending with their figures,
+beside the two stretch rows, until the operating point is planned anew for
+that corner.
 
-Two planted circuit faults run in this configuration, and both are caught: a
-one-device start-up sense pull-down fails the PSRR row, and R2P drawn at
-RP's width of 1 um fails the model's TC row, because the model takes its
-divider from the same netlist and follows the slip (647 ppm/C at tt).
+Three planted circuit faults run in this configuration. R2P drawn at RP's
+width of 1 um fails the model's TC row, because the model takes its divider
+from the same netlist and follows the slip (584 to 675 ppm/C). A one-device
+start-up sense pull-down keeps the injector on and is caught by the release
+row (3257 to 3736 nA against 10 nA). The same patch aimed at the PSRR row
+cannot be caught while that row fails at slow_hot without it, and it is
+listed in signoff/pending.
 
 The drawn cells each have a configuration of kind analog, and each of those
 runs ends SIGNOFF PASS with zero DRC errors and an LVS match:
@@ -116,11 +124,13 @@ level left unstrapped), which its LVS catches. The project's own rule script
 and finds no violation; the farthest N+ point from a substrate tie is
 13.5 um (error_amp).
 
-The whole of `.ci/run` on a fresh clone took 24 min 43 s on 8 cores, nearly all
-of it the `signoff run` of satref.
+On a fresh clone with an empty HOME, `.ci/run` ran its test command in
+1938 s (32 min 18 s) on 8 cores, nearly all of it the `signoff run` of satref
+(25 min for its rows and 7 min for its planted faults).
 
 ![VREF over temperature](doc/vref_temperature.png)
 ![Untrimmed spread](doc/vref_untrimmed.png)
+![Start on a 10 ms supply ramp](doc/startup_ramp.png)
 ![Core layout](doc/layout_core.png)
 
 The plots are written by `make datasheet` (doc/plots.py, and layout/png.py
@@ -143,7 +153,7 @@ is on the list in signoff/pending.
 | `make test` | installs the Python packages, runs the unit tests and the rule check, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges (outside CI) |
 | `make yield` | runs 300 fixed-seed samples of the trimmed output and of the hot start, and the 10 ms supply ramp on 40 samples at slow_hot (outside CI) |
-| `make sweep` | fits the model at the three corners and writes VREF at every code over temperature, with the trimmed spread it predicts (outside CI, after a `signoff run`) |
+| `make sweep` | fits the model at every corner and writes VREF at every code over temperature, with the trimmed spread it predicts (outside CI, after a `signoff run`) |
 | `make datasheet` | redraws the datasheet's plots from the logs of the last `signoff run` |
 
 CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
