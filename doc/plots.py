@@ -64,25 +64,13 @@ def curve(path):
     return table[:, 0], table[:, 1]
 
 
-def worst_start():
-    """Folder and error of the dead-rail start with the largest settled error."""
-    starts = []
-    for log in (RUN / "startup").glob("*/command.log"):
-        starts.append((ngspice.read_figures(log.read_text(), ["ramp_error_pct"])["ramp_error_pct"], log.parent))
-    if not starts:
-        raise FileNotFoundError(f"no start-up runs under {RUN}")
-    return max(starts, key=lambda item: item[0])
-
-
-def latest_ramp_start():
-    """Folder and supply of the 10 ms ramp whose output settled at the highest VDD."""
-    starts = []
-    for log in (RUN / "ramps").glob("*/command.log"):
-        figure = "ramp_10ms_vdd_settled_v"
-        starts.append((ngspice.read_figures(log.read_text(), [figure])[figure], log.parent))
-    if not starts:
-        raise FileNotFoundError(f"no ramp runs under {RUN}")
-    return max(starts, key=lambda item: item[0])
+def largest_figure(bench, figure):
+    """Largest value of a printed figure over a bench's runs, with that run's folder."""
+    runs = [(ngspice.read_figures(log.read_text(), [figure])[figure], log.parent)
+            for log in (RUN / bench).glob("*/command.log")]
+    if not runs:
+        raise FileNotFoundError(f"no {bench} runs under {RUN}")
+    return max(runs, key=lambda item: item[0])
 
 
 def save(name, draw, xlabel, ylabel, title, log_x=False):
@@ -131,7 +119,8 @@ def draw_noise(axes):
 
 
 def draw_startup(axes):
-    error, folder = worst_start()
+    # the dead-rail start with the largest settled error
+    error, folder = largest_figure("startup", "ramp_error_pct")
     record = waveform.read_table(folder / "ramp.txt", STARTUP_PROBES)
     time = record["time"] * 1e6
     for probe, label in [("v(vdd)", "VDD"), ("v(xdut.g)", "head gate g"), ("v(xdut.a)", "A"), ("v(vref)", "VREF")]:
@@ -141,7 +130,8 @@ def draw_startup(axes):
 
 
 def draw_startup_ramp(axes):
-    supply, folder = latest_ramp_start()
+    # the 10 ms ramp whose output settled at the highest supply
+    supply, folder = largest_figure("ramps", "ramp_10ms_vdd_settled_v")
     record = waveform.read_table(folder / "ramp_10ms.txt", STARTUP_PROBES)
     time = record["time"] * 1e3
     for probe, label in [("v(vdd)", "VDD"), ("v(xdut.g)", "head gate g"), ("v(xdut.xsu.h)", "injector gate h"),
