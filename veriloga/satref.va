@@ -91,7 +91,7 @@ module satref(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4);
     parameter real vswitch = 20e-3 from (0:inf);
 
     // start-up: below istart the loop sees an extra vstart, so the dead state is no solution;
-    // it must exceed any V(Z) - V(X) that a divider loading X can force at low current
+    // at 0.3 V a divider loading X at low current met it in a second equilibrium
     parameter real vstart = 1.0 from (0:inf);
     parameter real istart = 100e-9 from (0:inf);
 
