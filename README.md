@@ -125,8 +125,8 @@ and finds no violation; the farthest N+ point from a substrate tie is
 13.5 um (error_amp).
 
 On a fresh clone with an empty HOME, `.ci/run` ran its test command in
-1938 s (32 min 18 s) on 8 cores, nearly all of it the `signoff run` of satref
-(25 min for its rows and 7 min for its planted faults).
+2006 s (33 min 26 s) on 8 cores, nearly all of it the `signoff run` of satref
+(26 min for its rows and 7 min for its planted faults).
 
 ![VREF over temperature](doc/vref_temperature.png)
 ![Untrimmed spread](doc/vref_untrimmed.png)
