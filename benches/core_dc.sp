@@ -6,9 +6,9 @@ vsup vdd 0 dc {vdd}
 vg g 0 dc 0.5
 eq q 0 a 0 1
 
-* summing arm R2C toward the summing node near 0.37 V
-vsum n 0 dc 0.37
-xr2c x n 0 rppd w=0.5u l=629u
+* summing arm R2C toward the summing node near 0.36 V
+vsum n 0 dc 0.36
+xr2c x n 0 rppd w=0.5u l=358u
 
 * gates of the amplifier tails and loads
 cnb nb 0 10f

@@ -1,10 +1,10 @@
-* satref supply current after a 10 us supply ramp, design code 18
+* satref supply current after a 10 us supply ramp, design code 16
 .include circuits/satref.sp
 
 vsup vin 0 pwl(0 0 10u {vdd})
 rsup vin vdd 10
 
-.include benches/code18.inc
+.include benches/design_code.inc
 
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 satref
 cload vref 0 2p

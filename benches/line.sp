@@ -1,4 +1,4 @@
-* satref line regulation from 1.1 to 1.32 V at design code 18
+* satref line regulation from 1.1 to 1.32 V at design code 16
 .include circuits/satref.sp
 
 * The supply ramps to 1.1 V, holds, steps to 1.32 V and holds, and VREF is
@@ -7,10 +7,10 @@
 vsup vin 0 pwl(0 0 10u 1.1 150u 1.1 160u 1.32 300u 1.32)
 rsup vin vdd 10
 
-* trim pins at code 18, the high pins on the supply
+* trim pins at the design code 16, the high pin on the supply
 vtrim0 tsrc0 0 dc 0
 rtrim0 tsrc0 trim0 1k
-vtrim1 tsrc1 vin dc 0
+vtrim1 tsrc1 0 dc 0
 rtrim1 tsrc1 trim1 1k
 vtrim2 tsrc2 0 dc 0
 rtrim2 tsrc2 trim2 1k

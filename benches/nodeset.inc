@@ -7,6 +7,6 @@
 * all (VREF 1.8 mV low at tt). After a ramp, ngspice 45 leaves the sources
 * at zero for the next analysis, so a deck resets and repeats optran before
 * each further analysis, and alters its sources after the reset.
-.nodeset v(xdut.g)={vdd-0.635} v(xdut.a)=0.77 v(xdut.x)=0.3 v(xdut.z)=0.3 v(xdut.y)=0.22
-+ v(xdut.q)=0.77 v(xdut.p)=0.57 v(xdut.cg)=0.8 v(xdut.nb)=0.35 v(xdut.pb)={vdd-0.57}
+.nodeset v(xdut.g)={vdd-0.635} v(xdut.a)=0.70 v(xdut.x)=0.3 v(xdut.z)=0.3 v(xdut.y)=0.22
++ v(xdut.q)=0.70 v(xdut.p)=0.46 v(xdut.cg)=0.68 v(xdut.nb)=0.35 v(xdut.pb)={vdd-0.57}
 + v(xdut.xea.o1)=0.39 v(xdut.xba.d1)={vdd-0.39} v(xdut.xsu.s)={vdd-0.06} v(xdut.xsu.h)=0

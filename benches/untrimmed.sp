@@ -1,10 +1,10 @@
-* satref untrimmed output at design code 18
+* satref untrimmed output at design code 16
 .include circuits/satref.sp
 
 vsup vin 0 dc {vdd}
 rsup vin vdd 10
 
-.include benches/code18.inc
+.include benches/design_code.inc
 
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 satref
 cload vref 0 2p

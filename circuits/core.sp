@@ -24,12 +24,15 @@ xmptb q g vdd vdd sg13_lv_pmos w=1.5u l=6u
 xmp4 nb g vdd vdd sg13_lv_pmos w=0.75u l=6u     ; bias leg, 0.5 uA
 xmpda vdd vdd vdd vdd sg13_lv_pmos w=1.5u l=6u  ; array end dummies
 xmpdb vdd vdd vdd vdd sg13_lv_pmos w=1.5u l=6u
+xcg g vdd cap_cmim w=24u l=24u                   ; 0.9 pF: g follows VDD at 2.4 GHz, so the heads do not rectify supply ripple
+xcx vss x cap_cmim w=20u l=20u                   ; 0.6 pF: X and Z hold still at 2.4 GHz, against the ripple
+xcz vss z cap_cmim w=20u l=20u                   ; that the error amplifier's pair couples from its well
 
 * current split
-xrs1 a x vss rppd w=1u l=980u                   ; 250 kOhm lifts A so MNc keeps Vds at 85 C
-xrs2 a z vss rppd w=1u l=980u
+xrs1 a x vss rppd w=1u l=780u                   ; 199 kOhm: A low enough for 300 mV on MP1 at 1.1 V, 85 C, high enough for MNc
+xrs2 a z vss rppd w=1u l=780u
 xrb z y vss rppd w=1u l=157u                    ; dVgs / RB sets 1.8 uA per branch
-xrda vss vss vss rppd w=1u l=70u                ; segment array end dummies
+xrda vss vss vss rppd w=1u l=65u                ; segment array end dummies
 xrdb vss vss vss rppd w=1u l=78.5u
 
 * pair: M1 one composite unit, M2 eight

@@ -2,7 +2,7 @@
 .subckt error_amp vdd vss inp inn out pb
 
 * tail and input pair
-xmt s pb vdd vdd sg13_lv_pmos w=1u l=4u           ; 0.5 uA from the pb diode
+xmt s pb vdd vdd sg13_lv_pmos w=0.6u l=4u         ; 0.3 uA from the pb diode: gm for a crossover below the pole of g with its capacitor to VDD
 xmin1 o1 inp s vdd sg13_lv_pmos w=16u l=5u ng=2   ; 80 um2 for offset, weak inversion for gm
 xmin2 d2 inn s vdd sg13_lv_pmos w=16u l=5u ng=2
 

@@ -13,9 +13,11 @@ HEAD_L = 6.0
 MP4_W = 0.75
 BIAS_W = 1.0         # xmnb, xmnb2 and xmpb
 BIAS_L = 4.0
-RS_L = 980.0         # RS1 and RS2 each
+RS_L = 780.0         # RS1 and RS2 each
 RB_L = 157.0
 RES_W = 1.0
+GATE_CAP_W = 24.0    # xcg, g to VDD
+NODE_CAP_W = 20.0    # xcx and xcz, X and Z to VSS
 
 # geometry of the kit's nmos at these sizes
 FINGER = PAIR_W / PAIR_NG
@@ -355,6 +357,34 @@ def draw(layout):
     kit.via(cell, nb, head_top - TRACKS["nb"], "Metal1", "Metal2")
     kit.tap_row(cell, well + 1.0, top - RING, left - 1.4 - well)
     kit.box(cell, "Metal1", well + 1.1, top - RING + 0.15, left + 0.5, top - 0.15)
+
+    # g to VDD capacitor above the head row: VDD on the bottom plate from the
+    # well tie row, g on the top plate down to the heads' gate line
+    cap_x, cap_y = x0, top + 2.0
+    kit.device(cell, "cmim", cap_x, cap_y, w=um(GATE_CAP_W), l=um(GATE_CAP_W))
+    tie_x, tie_y = cap_x + 6.0, head_top + 1.1
+    kit.via(cell, tie_x, tie_y, "Metal1", "Metal5")
+    kit.wire(cell, "Metal5", [(tie_x, tie_y), (tie_x, cap_y + 2.0)], 1.0)
+    g_x, g_y = gate.left + 0.5, gate.center().y
+    kit.via(cell, g_x, g_y, "Metal1", "TopMetal1")
+    kit.wire(cell, "TopMetal1", [(g_x, g_y), (g_x, cap_y + GATE_CAP_W / 2)], 1.64)
+
+    # X and Z to VSS capacitors beside it, X and Z on the bottom plates, the
+    # top plates joined and down to the ring's top row
+    z_end = ends["B"][1]
+    x_line = lines["x"][0].center().x
+    x_cap, z_cap = x_line - 10.6, x_line - 33.6
+    for left_x in (x_cap, z_cap):
+        kit.device(cell, "cmim", left_x, cap_y, w=um(NODE_CAP_W), l=um(NODE_CAP_W))
+    kit.via(cell, x_line, top - 0.35, "Metal2", "Metal5")
+    kit.wire(cell, "Metal5", [(x_line, top - 0.35), (x_line, cap_y + 2.0)], 0.6)
+    kit.via(cell, z_end[0], z_end[1] + 9.3, "Metal1", "Metal5")
+    kit.wire(cell, "Metal5", [(z_end[0], z_end[1] + 9.3), (z_end[0], cap_y + 2.0)], 0.6)
+    plate_y = cap_y + NODE_CAP_W / 2
+    kit.wire(cell, "TopMetal1", [(z_cap + 10.0, plate_y), (x_cap + 10.0, plate_y)], 1.64)
+    vss_x = right - 2.2
+    kit.via(cell, vss_x, top - RING / 2, "Metal1", "TopMetal1")
+    kit.wire(cell, "TopMetal1", [(vss_x, top - RING / 2), (vss_x, plate_y)], 1.64)
 
     # a: the track drops onto the link of both RS tops
     a = (ends["A"][0][0] + ends["B"][0][0]) / 2

@@ -4,7 +4,7 @@ from layout.kit import Tracks, box, boxes, device, gate_contact, label, strap, t
 
 # device sizes, each pair and mirror device drawn as two halves in parallel
 PAIR = {"w": "8u", "l": "5u"}
-TAIL = {"w": "1u", "l": "4u"}
+TAIL = {"w": "0.6u", "l": "4u"}
 LOAD = {"w": "2u", "l": "4u"}
 MIRROR = {"w": "0.5u", "l": "32u"}
 STAGE = {"w": "4u", "l": "32u"}

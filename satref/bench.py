@@ -4,7 +4,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from satref import ngspice, trim
+from satref import netlist, ngspice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "satref.sp"
@@ -14,7 +14,7 @@ NODESET = ROOT / "benches" / "nodeset.inc"
 OPTRAN = "optran 1 0 0 0.1u 100u 10u"
 
 # untrimmed design point: the code nearest 300 mV at tt, 1.2 V, 27 C
-DESIGN_CODE = 18
+DESIGN_CODE = 16
 CODES = 32
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
@@ -68,7 +68,8 @@ def code_bits(code):
 def testbench(run, code, vdd, supply="dc", netlist=None, extra=(), ramp=RAMP):
     """Deck lines up to the analysis: models, cells, top, supply, trim pins and load.
 
-    supply is "dc", or "ramp" for a linear rise from 0 V over ramp seconds.
+    supply is "dc", "ac" for a dc supply that is also the unit ac source, or
+    "ramp" for a linear rise from 0 V over ramp seconds.
     """
     lines = [f"* satref at code {code}, {vdd} V",
              f".include {run.header}",
@@ -77,6 +78,8 @@ def testbench(run, code, vdd, supply="dc", netlist=None, extra=(), ramp=RAMP):
 
     if supply == "dc":
         lines.append(f"vsup vin 0 dc {vdd}")
+    elif supply == "ac":
+        lines.append(f"vsup vin 0 dc {vdd} ac 1")
     elif supply == "ramp":
         lines.append(f"vsup vin 0 pwl(0 0 {ramp:g} {vdd})")
     else:
@@ -126,16 +129,76 @@ def operating_point(run, code, vdd, temp, name):
 
 def check(figures, vdd, name):
     """Raise CheckError unless the operating point is the live state."""
-    idd = -figures["idd"]
+    check_state(figures["vz"] - figures["vx"], vdd - figures["vg"], -figures["idd"], name)
+
+
+def check_state(loop_error, gate_drop, supply_current, name):
+    """Raise CheckError unless V(Z) - V(X), VDD - V(g) and the supply current are those of the live state."""
     problems = []
-    if abs(figures["vz"] - figures["vx"]) > MAX_LOOP_ERROR:
-        problems.append(f"core loop open, V(Z) - V(X) = {(figures['vz'] - figures['vx']) * 1e3:.2f} mV")
-    if figures["vg"] > vdd - MIN_GATE_DROP:
-        problems.append(f"head gate at {figures['vg']:.3f} V of {vdd} V")
-    if not MIN_SUPPLY_CURRENT < idd < MAX_SUPPLY_CURRENT:
-        problems.append(f"supply current {idd * 1e6:.2f} uA")
+    if abs(loop_error) > MAX_LOOP_ERROR:
+        problems.append(f"core loop open, V(Z) - V(X) = {loop_error * 1e3:.2f} mV")
+    if gate_drop < MIN_GATE_DROP:
+        problems.append(f"head gate only {gate_drop:.3f} V below the supply")
+    if not MIN_SUPPLY_CURRENT < supply_current < MAX_SUPPLY_CURRENT:
+        problems.append(f"supply current {supply_current * 1e6:.2f} uA")
     if problems:
         raise CheckError(f"{name}: not the live state: " + "; ".join(problems))
+
+
+@dataclass
+class LiveProbes:
+    """Kit MOS whose own operating point shows the live state after any analysis."""
+
+    plus: netlist.Device
+    minus: netlist.Device
+    head: netlist.Device
+    supplied: list
+
+    def lines(self):
+        """ngspice lines that print each probe's value."""
+        values = [f"@{self.plus.path}[vgs]", f"@{self.minus.path}[vgs]", f"@{self.head.path}[vgs]"]
+        values += [f"@{device.path}[ids]" for device in self.supplied]
+        return [f"print {value}" for value in values]
+
+    def check(self, figures, name):
+        """Raise CheckError unless the printed values are those of the live state.
+
+        Both halves of the error amplifier's pair share their source, so the
+        difference of their Vsg is V(Z) - V(X); a head's Vsg is VDD - V(g);
+        and the supply current is the sum of the drain currents of every MOS
+        with one end on VDD.
+        """
+        def value(device, name):
+            return figures[f"@{device.path}[{name}]"]
+
+        loop_error = value(self.minus, "vgs") - value(self.plus, "vgs")
+        gate_drop = value(self.head, "vgs")
+        supply_current = sum(abs(value(device, "ids")) for device in self.supplied)
+        print(f"# live state on this solve: V(Z) - V(X) {loop_error * 1e3:.3f} mV, VDD - V(g) {gate_drop:.4f} V, "
+              f"supply {supply_current * 1e6:.3f} uA from {len(self.supplied)} devices")
+        check_state(loop_error, gate_drop, supply_current, name)
+
+    def names(self):
+        return [line.split(" ", 1)[1] for line in self.lines()]
+
+
+def live_probes(text):
+    """The error amplifier's pair, a head and the devices fed from VDD, by their nets in the top cell.
+
+    text holds the cells and the top cell. Raises netlist.NetlistError when
+    a probe has no device.
+    """
+    found = netlist.devices(text)
+    pmos = [device for device in found if device.kind == "pmos"]
+    pairs = [(plus, minus) for plus in pmos if plus.gate == "z"
+             for minus in pmos if minus.gate == "x" and minus.source == plus.source]
+    heads = [device for device in pmos if device.gate == "g" and "vdd" in (device.source, device.drain)]
+    supplied = [device for device in found if (device.source == "vdd") != (device.drain == "vdd")]
+    if not pairs:
+        raise netlist.NetlistError("no PMOS pair gated by Z and X with a shared source")
+    if not heads:
+        raise netlist.NetlistError("no PMOS gated by g with one end on VDD")
+    return LiveProbes(*pairs[0], heads[0], supplied)
 
 
 def trim_search(run):

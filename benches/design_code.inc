@@ -1,7 +1,7 @@
-* trim pins at the untrimmed design code 18 (trim1 and trim4 high), each through 1 kOhm
+* trim pins at the design code 16, the typical part's trim (trim4 high), each through 1 kOhm
 vtrim0 tsrc0 0 dc 0
 rtrim0 tsrc0 trim0 1k
-vtrim1 tsrc1 0 dc {vdd}
+vtrim1 tsrc1 0 dc 0
 rtrim1 tsrc1 trim1 1k
 vtrim2 tsrc2 0 dc 0
 rtrim2 tsrc2 trim2 1k
