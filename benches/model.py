@@ -36,7 +36,10 @@ def core_fixture(run, temp, feed, load, name):
              f"rextract p sink {load:g}",
              "vextract sink 0 dc 0",
              f".include {bench.NODESET}",
-             ".nodeset v(x)=0.3 v(p)=0.57",
+             # X and P are top-level nets here, out of the guess's reach. A stale
+             # 0.57 V at P sent Newton to the transient fallback, which ran for
+             # over 20 minutes at fast, -20 C.
+             ".nodeset v(x)=0.3 v(p)=0.46",
              ".control",
              f"option temp={temp}",
              bench.OPTRAN,

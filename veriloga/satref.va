@@ -64,21 +64,21 @@ module satref(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4);
     parameter real rb_t1 = 0;
     parameter real rb_t2 = 0;
     parameter real rb_t3 = 0;
-    parameter real rp_27 = 355e3 from (0:inf);
+    parameter real rp_27 = 302e3 from (0:inf);
     parameter real rp_t1 = 0;
     parameter real rp_t2 = 0;
     parameter real rp_t3 = 0;
 
     // divider at 27 C, and the relative temperature coefficients of its rppd
-    parameter real r2c = 321e3 from (0:inf);
-    parameter real r2p = 809e3 from (0:inf);
-    parameter real rt_fixed = 97e3 from (0:inf);
-    parameter real rt0 = 43e3 from (0:inf);
-    parameter real rt1 = 86e3 from (0:inf);
-    parameter real rt2 = 172e3 from (0:inf);
-    parameter real rt3 = 344e3 from (0:inf);
-    parameter real rt4 = 688e3 from (0:inf);
-    parameter real r1 = 3.5e6 from (0:inf);
+    parameter real r2c = 183e3 from (0:inf);
+    parameter real r2p = 326e3 from (0:inf);
+    parameter real rt_fixed = 80e3 from (0:inf);
+    parameter real rt0 = 53e3 from (0:inf);
+    parameter real rt1 = 106e3 from (0:inf);
+    parameter real rt2 = 212e3 from (0:inf);
+    parameter real rt3 = 424e3 from (0:inf);
+    parameter real rt4 = 848e3 from (0:inf);
+    parameter real r1 = 4.7e6 from (0:inf);
     parameter real div_t1 = 0;
     parameter real div_t2 = 0;
     parameter real div_t3 = 0;
@@ -90,17 +90,19 @@ module satref(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4);
     parameter real ron_t3 = 0;
     parameter real vswitch = 20e-3 from (0:inf);
 
-    // start-up: below istart the loop sees an extra vstart, so the dead state is no solution;
-    // at 0.3 V a divider loading X at low current met it in a second equilibrium
+    // start-up: well below the fitted current the loop sees an extra vstart, so the dead
+    // state is no solution. At low current the arms starve M1 and V(Z) - V(X) turns
+    // positive; a term fading as exp(-ib / 100 nA) met that in a second equilibrium
+    // (slow_hot, -20 C, R2P at half its value), so it fades as a Gaussian of ib / i0.
     parameter real vstart = 1.0 from (0:inf);
-    parameter real istart = 100e-9 from (0:inf);
+    parameter real kstart = 0.2 from (0:1);
 
     (* desc = "CTAT voltage V(X)", units = "V" *) real vc_out;
     (* desc = "PTAT voltage V(P)", units = "V" *) real vp_out;
     (* desc = "branch current", units = "A" *) real ib_out;
     (* desc = "gate-source difference Vgs1 - Vgs2", units = "V" *) real dvgs_out;
 
-    real dt, vt, vc, s1, vy, s2, i0, vos, iq, mc, rb, rp, kdiv, ron, ib;
+    real dt, vt, vc, s1, vy, s2, i0, vos, iq, mc, rb, rp, kdiv, ron, ib, ustart;
 
     analog function real drain;
         input v, vt;
@@ -124,7 +126,9 @@ module satref(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4);
         i0 = i0_27 + dt * (i0_t1 + dt * (i0_t2 + dt * i0_t3));
         vos = vos_27 + dt * (vos_t1 + dt * (vos_t2 + dt * vos_t3));
         iq = iq_27 + dt * (iq_t1 + dt * (iq_t2 + dt * iq_t3));
-        mc = mc_27 + dt * (mc_t1 + dt * (mc_t2 + dt * mc_t3));
+        // A copy that grows with the current is no circuit's: a fit of -1e-4 at fast
+        // gave the network a second solution at 1e28 A, so the loss is held at zero or more.
+        mc = max(mc_27 + dt * (mc_t1 + dt * (mc_t2 + dt * mc_t3)), 0);
         rb = rb_27 * (1 + dt * (rb_t1 + dt * (rb_t2 + dt * rb_t3)));
         rp = rp_27 * (1 + dt * (rp_t1 + dt * (rp_t2 + dt * rp_t3)));
         kdiv = 1 + dt * (div_t1 + dt * (div_t2 + dt * div_t3));
@@ -137,7 +141,8 @@ module satref(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4);
 
         // heads: one branch current into X, one into Z, and its copy into P
         ib = i0 * limexp(V(h, vss));
-        I(h, vss) <+ 1e-3 * (V(z, x) - vos - vstart * exp(-ib / istart)) + 1e-12 * V(h, vss);
+        ustart = ib / (kstart * i0);
+        I(h, vss) <+ 1e-3 * (V(z, x) - vos - vstart * exp(-ustart * ustart)) + 1e-12 * V(h, vss);
         I(vdd, x) <+ ib;
         I(vdd, z) <+ ib;
         I(vdd, p) <+ ib * (1 - mc * (ib / i0 - 1));
