@@ -1,40 +1,42 @@
-* satref supply rejection at design code 18
+* satref supply rejection at design code 16
 .include circuits/satref.sp
 
-vsup vin 0 dc {vdd} ac 1
+* 5 mV of 10 kHz ripple for the transient, ac 1 for the datasheet curve
+* At 10 and 20 mV the rejection at slow_hot, 85 C read 0.04 and 0.19 dB
+* below the small-signal figure, so 5 mV (0.01 dB) keeps the ripple linear.
+vsup vin 0 dc {vdd} ac 1 sin({vdd} 5m 10k)
 rsup vin vdd 10
 
-.include benches/code18.inc
+.include benches/design_code.inc
 
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 satref
 cload vref 0 2p
 .include benches/nodeset.inc
 
 .control
-save vin vref xdut.x xdut.z xdut.g vsup#branch
+save vin vdd vref xdut.x xdut.z xdut.g vsup#branch
 optran 1 0 0 0.1u 100u 10u
-op
+tran 1u 300u 0 1u
 
-set where = "at the operating point"
+set where = "during the ripple"
+set whole_record
 .include benches/live_state.inc
 
+* The post script takes the rejection from this record, and checks the
+* curve against it at 10 kHz because the ac solves its own operating point.
 if $?dead
-  echo "no rejection figures"
+  echo "no rejection record"
 else
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr_ripple.txt v(vdd) v(vref)
+
   reset
   optran 1 0 0 0.1u 100u 10u
   save vref
   ac dec 20 100 1meg
-  meas ac gain_1k find vdb(vref) at=1k
-  meas ac gain_10k find vdb(vref) at=10k
-  meas ac gain_100k find vdb(vref) at=100k
-  let psrr_db = -gain_10k
-  let psrr_1k_db = -gain_1k
-  let psrr_100k_db = -gain_100k
-  print psrr_db psrr_1k_db psrr_100k_db
-
-  * rejection curve for the datasheet
   let rejection_db = -vdb(vref)
+  unset wr_vecnames
   wrdata psrr_curve.txt rejection_db
 end
 .endc

@@ -55,6 +55,61 @@ def settling_time(time, values, tol, final=None, start=0.0):
     return float(max(exit_time, start) - start)
 
 
+def _window(time, values, start, stop):
+    """Samples from start to stop, with both ends interpolated into the record."""
+    # an end that misses the record by rounding alone is moved onto it
+    slack = 1e-9 * (stop - start)
+    if time[0] - slack <= start < time[0]:
+        start = time[0]
+    if time[-1] < stop <= time[-1] + slack:
+        stop = time[-1]
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.6g} to {stop:.6g} is outside the record {time[0]:.6g} to {time[-1]:.6g}")
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_values = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return window_time, window_values
+
+
+def window_mean(time, values, start, stop):
+    """Time average of the record from start to stop.
+
+    The record is linear between samples, as ngspice draws it, so the
+    average is exact for it. Raises ValueError on a window outside the
+    record or time that is not monotonic.
+    """
+    time, values = _trace(time, values)
+    window_time, window_values = _window(time, values, start, stop)
+    return float(np.trapezoid(window_values, window_time) / (window_time[-1] - window_time[0]))
+
+
+def tone(time, values, frequency, start, periods):
+    """Complex amplitude of the component at frequency over whole periods from start.
+
+    Returns c such that the record holds Re(c exp(j 2 pi f t)) at that
+    frequency. The record is taken as linear between samples and each
+    segment is integrated exactly. Raises ValueError on a frequency or
+    period count that is not positive, on fewer than 10 samples a period,
+    and on a window outside the record.
+    """
+    time, values = _trace(time, values)
+    if not frequency > 0 or not periods >= 1 or int(periods) != periods:
+        raise ValueError(f"need a positive frequency and a whole number of periods: {frequency}, {periods}")
+    stop = start + periods / frequency
+    window_time, window_values = _window(time, values, start, stop)
+    if window_time.size < 10 * periods:
+        raise ValueError(f"{window_time.size} samples in {periods} periods at {frequency:.6g} Hz, fewer than 10 a period")
+
+    # integral of (v0 + slope (t - t0)) exp(-j w t) over each segment
+    omega = 2 * np.pi * frequency
+    phasor = np.exp(-1j * omega * window_time)
+    steps = np.diff(window_time)
+    slope = np.diff(window_values) / np.where(steps > 0, steps, 1.0)
+    segments = 1j * np.diff(window_values * phasor) / omega + slope * np.diff(phasor) / omega**2
+    integral = np.sum(np.where(steps > 0, segments, 0.0))
+    return complex(2 * integral / (window_time[-1] - window_time[0]))
+
+
 def read_columns(path, names):
     """Samples of a wrdata file written with wr_singlescale and wr_vecnames.
 

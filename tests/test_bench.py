@@ -116,9 +116,9 @@ def test_largest_step_uses_both_neighbours():
     from satref.trim import TrimResult
 
     result = TrimResult(18, 0.300, 0.300, [(17, 0.297), (18, 0.300), (19, 0.3036)])
-    assert trim_bench.largest_step_pct(None, result) == pytest.approx(1.2)
+    assert trim_bench.largest_step_pct(None, result, dict(result.evaluations)) == pytest.approx(1.2)
     result = TrimResult(18, 0.300, 0.300, [(17, 0.2964), (18, 0.300), (19, 0.303)])
-    assert trim_bench.largest_step_pct(None, result) == pytest.approx(1.2)
+    assert trim_bench.largest_step_pct(None, result, dict(result.evaluations)) == pytest.approx(1.2)
 
 
 def test_largest_step_at_the_end_code():
@@ -126,7 +126,7 @@ def test_largest_step_at_the_end_code():
     from satref.trim import TrimResult
 
     result = TrimResult(31, 0.344, 0.300, [(0, 0.255), (30, 0.340), (31, 0.344)])
-    assert trim_bench.largest_step_pct(None, result) == pytest.approx(0.4 / 34.4 * 100)
+    assert trim_bench.largest_step_pct(None, result, dict(result.evaluations)) == pytest.approx(0.4 / 34.4 * 100)
 
 
 def test_operating_deck_starts_from_the_live_guess():

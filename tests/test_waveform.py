@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from satref.waveform import count_pulses, read_columns, read_table, settling_time, window_extremes
+from satref.waveform import (count_pulses, read_columns, read_table, settling_time, tone, window_extremes,
+                             window_mean)
 
 TAU = 1e-6
 T_STEP = 1e-6
@@ -153,3 +154,62 @@ def test_complex_columns_keep_their_order(tmp_path):
     assert list(data[:, 2]) == [-0.1, -0.2]
     with pytest.raises(ValueError):
         read_table(path, ["frequency", "v(g)", "v(g)"])
+
+
+def uneven_time(stop, count, seed=1):
+    extra = np.random.default_rng(seed).uniform(0, stop, count // 3)
+    return np.unique(np.concatenate([np.linspace(0, stop, count), extra]))
+
+
+def test_mean_of_a_ramp_with_interpolated_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert window_mean(time, time * 2, 0.5, 2.5) == pytest.approx(3.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("jump_at, expected", [(1.0, 6.5), (2.0, 9.5 / 3)])
+def test_mean_weights_samples_by_time(jump_at, expected):
+    time = np.array([0.0, jump_at, jump_at + 0.1, 3.0])
+    values = np.array([0.0, 0.0, 10.0, 10.0])
+    assert window_mean(time, values, 0.0, 3.0) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 1.0), (1.0, 4.0), (2.0, 1.0)])
+def test_mean_window_outside_the_record(start, stop):
+    with pytest.raises(ValueError):
+        window_mean([0.0, 1.0, 2.0, 3.0], [1.0, 1.0, 1.0, 1.0], start, stop)
+
+
+@pytest.mark.parametrize("amplitude, phase", [(5e-3, 0.3), (2e-5, -2.0)])
+def test_tone_amplitude_and_phase(amplitude, phase):
+    time = uneven_time(3e-4, 30001)
+    omega = 2 * np.pi * 1e4
+    values = 1.1 + amplitude * np.cos(omega * time + phase) + 1e-3 * np.cos(2 * omega * time)
+    result = tone(time, values, 1e4, 1e-4, 2)
+    assert abs(result) == pytest.approx(amplitude, rel=1e-5)
+    assert np.angle(result) == pytest.approx(phase, abs=1e-5)
+
+
+def test_tone_of_a_sine_lags_by_a_quarter():
+    time = np.linspace(0, 1e-3, 100001)
+    result = tone(time, np.sin(2 * np.pi * 1e4 * time), 1e4, 0.0, 10)
+    assert np.angle(result) == pytest.approx(-np.pi / 2, abs=1e-6)
+
+
+def test_tone_ignores_a_repeated_time_point():
+    time = np.linspace(0, 2e-4, 2001)
+    values = np.cos(2 * np.pi * 1e4 * time)
+    time, values = np.insert(time, 1000, time[1000]), np.insert(values, 1000, values[1000] + 0.5)
+    assert abs(tone(time, values, 1e4, 0.0, 2)) == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency, start, periods", [
+    (0.0, 0.0, 1),
+    (1e4, 0.0, 0),
+    (1e4, 0.0, 1.5),
+    (1e4, 2e-4, 2),
+    (3e5, 0.0, 1),
+])
+def test_tone_bad_input(frequency, start, periods):
+    time = np.linspace(0, 3e-4, 301)
+    with pytest.raises(ValueError):
+        tone(time, np.cos(2 * np.pi * 1e4 * time), frequency, start, periods)
