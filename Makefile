@@ -10,7 +10,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 DRAWN := core bias_ota error_amp
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: setup trim layout model rules layout-png test pytest signoff pending datasheet sweep yield crossings clean
+.PHONY: setup trim layout model rules layout-png test pytest signoff pending datasheet sweep yield crossings ripple clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -55,16 +55,37 @@ sweep: setup model
 	signoff sim signoff/satref.toml model --out build/sweep
 	$(PYTHON) -m benches.sweep build/sweep/spec/model build/signoff/satref/spec/values.csv build/sweep
 
-# 300 fixed-seed samples, and the 10 ms ramp on 40 at the corner where the
-# ramps settle latest, outside CI
-yield: setup layout model
-	signoff sim signoff/satref.toml trim --samples 300 --out build/yield/trim
-	signoff sim signoff/satref.toml startup --samples 300 --corner slow --at temp=85 --out build/yield/startup
-	signoff sim benches/yield.toml ramp_10ms --samples 40 --corner slow_hot --at vdd=1.1 --at temp=-20,85 --out build/yield/ramp_10ms
+# Records outside CI, each ending in the tables that doc/records.py writes
+# into doc/. The error budget's yield record gives the time per sample
+# behind the sample counts.
+JOBS ?= $(shell nproc)
+YIELD_SAMPLES ?= 300
+RANGE_SAMPLES ?= 60
+START_SAMPLES ?= 300
+RAMP_SAMPLES ?= 40
+YIELD_CORNERS := tt,slow,fast,slow_hot
 
-# each block's shortest benches at the crossings of the ranges, outside CI
-crossings: setup
-	signoff sim benches/crossings.toml trim tc loops psrr startup --out build/crossings
+# signoff sim exits 1 when a sample misses a row of the sign-off
+# configuration, which the record counts rather than stops at; a run that
+# gave no value leaves its row out, and doc/records.py fails on that.
+RECORD_SIM = signoff sim benches/yield.toml -j $(JOBS)
+MISSED_ROWS = || [ $$? -eq 1 ]
+
+yield: setup layout model
+	$(RECORD_SIM) trim --samples $(YIELD_SAMPLES) --corner $(YIELD_CORNERS) --at vdd=1.1 --at temp=27 --out build/yield/trim $(MISSED_ROWS)
+	$(RECORD_SIM) trim --samples $(RANGE_SAMPLES) --corner $(YIELD_CORNERS) --at vdd=1.1,1.32 --at temp=-20,85 --out build/yield/range $(MISSED_ROWS)
+	$(RECORD_SIM) startup --samples $(START_SAMPLES) --corner slow_hot --at vdd=1.1 --at temp=-20,85 --out build/yield/startup $(MISSED_ROWS)
+	$(RECORD_SIM) ramp_10ms --samples $(RAMP_SAMPLES) --corner slow_hot --at vdd=1.1 --at temp=-20,85 --out build/yield/ramp_10ms $(MISSED_ROWS)
+	$(PYTHON) -m doc.records yield --samples $(YIELD_SAMPLES) --range-samples $(RANGE_SAMPLES) --start-samples $(START_SAMPLES) --ramp-samples $(RAMP_SAMPLES)
+
+# each block's shortest benches at the crossings of the ranges, nominal devices
+crossings: setup layout
+	signoff sim benches/crossings.toml trim tc loops psrr startup line settle -j $(JOBS) --out build/crossings
+	$(PYTHON) -m doc.records crossings
+
+# mean output shift under 2.4 GHz supply ripple at every corner, outside CI
+ripple: setup layout model
+	signoff sim benches/ripple.toml rf_ripple -j $(JOBS) --out build/ripple
 
 clean:
 	rm -rf build
