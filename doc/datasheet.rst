@@ -3,12 +3,14 @@ satref datasheet
 
 satref is a 300 mV voltage reference for IHP SG13G2, made of sg13_lv MOS,
 rppd resistors and MIM capacitors only. It runs from 1.1 to 1.32 V and from
--20 to 85 C, and after one trim at 27 C and 1.2 V it holds 300 mV within 1%.
-It is meant to feed the LDO and the bias generator of a 2.4 GHz radio. The
-circuit is a low-voltage bandgap on a modified beta multiplier: a PTAT
-current from a grounded-source NMOS pair is mirrored into a resistor and
-summed with the CTAT gate-source voltage of the pair's single device in a
-resistor divider, whose series leg carries a 5-bit trim.
+-20 to 85 C, and after one trim at 27 C and 1.2 V it holds 300 mV within 1%
+at 27 C. How many parts stay within 1% over the whole supply and temperature
+range is counted in the yield record of the error budget. It is meant to
+feed the LDO and the bias generator of a 2.4 GHz radio. The circuit is a
+low-voltage bandgap on a modified beta multiplier: a PTAT current from a
+grounded-source NMOS pair is mirrored into a resistor and summed with the
+CTAT gate-source voltage of the pair's single device in a resistor divider,
+whose series leg carries a 5-bit trim.
 
 Block diagram
 -------------
@@ -54,6 +56,11 @@ Trim pins                   static logic levels at VDD or VSS
 
 Electrical characteristics
 --------------------------
+
+The table below still holds the second revision's figures (clean-clone CI
+run on commit a75f0bb). The third revision's operating point, with its head
+room, trim range and 2.4 GHz ripple figures, is in the design notes and the
+design review until its own clean-clone run has finished.
 
 Each figure comes from the run named beside it. "Sign-off" is
 ``signoff run signoff/satref.toml`` of the last clean-clone CI run, with the
@@ -113,7 +120,7 @@ Trim
 
 The output rises with the code by 0.8 to 1.1% a step. Trim once at 27 C
 and 1.2 V: measure VREF at the end codes, then bisect, and keep the code
-whose output is nearest to 300 mV (seven measurements). Code 18 is the
+whose output is nearest to 300 mV (seven measurements). Code 16 is the
 untrimmed design point. At tt the model gives, at 27 C and 1.2 V (``make
 sweep``):
 
@@ -158,6 +165,13 @@ integrated figure.
 .. image:: psrr.png
 .. image:: noise.png
 
+A transceiver's power amplifier puts its carrier on the supply. With 20 mV
+of 2.4 GHz ripple behind 10 Ohm and the 2 pF load, the mean VREF moves by
+-0.15 to -0.23 mV over the four corners (nominal devices, ``make ripple``,
+outside CI). A 0.9 pF capacitor from the head gate to VDD and 0.6 pF from
+each input of the error amplifier to VSS keep the devices that would
+rectify the ripple from seeing it.
+
 Temperature and spread
 ----------------------
 
@@ -192,8 +206,10 @@ Layout
 =========  ==========  ========================================
 Cell       Area        Contents
 =========  ==========  ========================================
-core       6751 um2    pair (3 x 3 common-centroid composite
-                       array), head array, RS1, RS2, RB, bias leg
+core       8076 um2    pair (3 x 3 common-centroid composite
+                       array), head array, RS1, RS2, RB, bias leg,
+                       MIM capacitors from g to VDD and from X
+                       and Z to VSS
 error_amp  2378 um2    two-stage Miller OTA
 bias_ota   1746 um2    five-transistor OTA with output RC
 =========  ==========  ========================================
@@ -215,9 +231,13 @@ the trimmed leg with its five switches and R1, so the loading of X and P by
 the divider, the code and the output resistance come out of the network.
 Its parameters are fitted at each corner from block simulations of the same
 netlist, and at the trim code it agrees with the transistors within
-0.065 mV at tt, 0.051 mV at slow and 0.257 mV at fast from -20 to 85 C.
+0.30 mV at tt, 0.18 mV at slow, 0.60 mV at fast and 0.31 mV at slow_hot
+from -20 to 85 C (``signoff sim signoff/satref.toml model``, third
+revision).
 The model holds the supply at the value of its fit, so it carries neither
-line regulation nor supply rejection, and it does not model the start-up.
+line regulation nor supply rejection. Its start-up is a term that pushes the
+loop out of the dead state well below the fitted current, not the start-up
+cell's transient.
 
 Unmet figures
 -------------

@@ -30,7 +30,7 @@ The zero-TC condition holds R2C/R2P only, so the trim scales a sum that is
 already flat, whatever process shift it cancels. Putting the trim in series
 above R1, rather than in R1 itself, makes the steps nearly uniform: a change
 dRT moves VREF by dRT / (R1 + R2C || R2P + RT), which stays between 0.8% and
-1.1% of VREF over the 32 codes. The output rises with the code.
+1.05% of VREF over the 32 codes. The output rises with the code.
 
 Device facts
 ------------
@@ -129,60 +129,88 @@ Head unit gm/I (1/V)                       6.7       6.7       6.8
 Operating point
 ---------------
 
-tt, 1.2 V, 27 C, code 18 (the untrimmed design point), with the core and
-both amplifiers extracted:
+tt, 1.2 V, 27 C, design code 16 (the untrimmed design point), with the core
+and both amplifiers extracted (an operating point of the whole reference
+from the live guess, through ``signoff sim``):
 
 =======================  =========  =========================================
 Quantity                 Value      Set by
 =======================  =========  =========================================
-I per branch             1.9 uA     RB = 40 kOhm, dVgs = 76.4 mV
-V_C = V(X)               297.2 mV   M1, one composite unit
-V_Y = Vgs2               220.8 mV   M2, eight composite units
-V_P                      577.4 mV   RP = 355 kOhm, two head units into RP
-V(A)                     775.6 mV   RS = 250 kOhm, keeps MNc above 0.1 V at 85 C
-V(N)                     357.0 mV   R2C = 321 kOhm, R2P = 809 kOhm
-VREF                     300.34 mV  R1 = 3.5 MOhm, RT at code 18
-Supply current           8.83 uA    limit 10 uA
+I per branch             1.96 uA    RB = 40 kOhm, dVgs = 78.4 mV
+V_C = V(X)               300.1 mV   M1, one composite unit
+V_Y = Vgs2               221.5 mV   M2, eight composite units
+V_P                      475.1 mV   RP = 302 kOhm, two head units into RP
+V(A)                     689.4 mV   RS = 199 kOhm
+V(N)                     355.5 mV   R2C = 183 kOhm, R2P = 326 kOhm
+VREF                     299.5 mV   R1 = 4.7 MOhm, RT at code 16
+Supply current           8.80 uA    limit 10 uA
 =======================  =========  =========================================
 
-Figures come from the trim bench (``signoff sim signoff/satref.toml trim
---corner tt``) and from operating points of the same netlist.
+Head room at the low rail
+-------------------------
 
-Headroom at 1.1 V and 85 C
---------------------------
+The heads and the pass device share what the supply leaves above V_P:
 
-The hot end of the low rail is where the heads run out of Vsd, because V(A)
-rises with the PTAT drop across RS while the supply is at its lowest. The
-start-up row of the sign-off run ends every live-rail start at 1.1 V, 85 C
-in the settled state, so its highest-current sample shows the worst case
-(40 samples a corner, extracted core and amplifiers):
+.. code-block:: text
 
-=======  ==================  ===============  ==========
-Corner   Highest-current     Supply current   MP1 Vsd
-         sample
-=======  ==================  ===============  ==========
-tt       11                  10.92 uA         242 mV
-slow     11                  9.55 uA          216 mV
-fast     11                  12.30 uA         279 mV
-=======  ==================  ===============  ==========
+   Vsd(MP1) = VDD - V(A),    V(A) = V_C + I RS
+   Vds(MNc) = V(A) - V_P     (the bias amplifier holds Q = A)
 
-The plan's budget is 200 mV, and the core's own configuration holds the same
-figure at its equilibrium (at least 235 mV over 40 samples a corner). At ss
-and 85 C with the low rail the margin is thin enough to cost supply
-rejection (see the crossings in the design review).
+V(A) rises with the PTAT drop across RS, and V_P is PTAT, so both are
+tightest at 1.1 V and 85 C. With RS = 250 kOhm and V_P = 573 mV at 27 C
+(the second revision) MP1 kept only 224 mV at ss, 85 C with bcs passives,
+the heads and the bias amplifier's pair left saturation, and the rejection
+at 10 kHz fell to 27.0 dB. Our budgets are 300 mV for MP1 and 150 mV for
+MNc on 40 samples at every corner.
+
+Lowering V_P lowers the untrimmed sum S, and VREF can never exceed
+S R1 / (R1 + R2C || R2P + RT_min), so the trim's reach at ff sets the
+other side. We planned the point on the divider's network first
+(doc/plan_operating_point.py, from operating points of the second revision
+at 1.1 V): scale RS and RP, hold R2C || R2P, solve R2C/R2P for zero TC at
+tt, and read each corner's trim code, its top code with 2.4% of mismatch
+and the head room. ``python3 -m doc.plan_operating_point 0.82 0.85 117e3
+4.7e6 53e3 80e3`` gives codes 5, 7, 16 and 25 at slow_hot, slow, tt and fast,
+a top code of 311.6 mV on the low fast sample and 184 mV for MNc at fast,
+85 C. Halving the arms' parallel value (230 to 117 kOhm) and raising R1 from
+3.5 to 4.7 MOhm cut the arms' and the fixed leg's share of R1 from 9.3% to
+4.2%, which keeps the reach without raising V_C.
+
+On transistors the codes came out exactly as planned, but MP1 had 304 mV
+instead of 326 mV at slow_hot, 85 C. The plan takes X as a stiff source,
+and the lower arms now feed X with 0.4 uA from N, which raises V_C and with
+it the zero-TC weight. RS went down to 199 kOhm and R2C/R2P was set again on
+transistors (183 and 326 kOhm). Rows on 40 samples at every corner, 1.1 V,
+-20 and 85 C, extracted core and amplifiers (``signoff sim
+signoff/satref.toml headroom``):
+
+===================================  ==========  ==========================
+Figure                               Budget      Worst sample
+===================================  ==========  ==========================
+Vsd of MP1                           300 mV      301.5 mV (slow_hot, 85 C)
+Vds of MNc                           150 mV      156.6 mV (fast, 85 C)
+Core-loop gain at 10 kHz             36 dB       37.2 dB (slow, -20 C)
+===================================  ==========  ==========================
+
+The margins are thin on both sides of V(A), because V_C moves 100 mV
+between ss and ff and 40 samples add about 7 mV. The same bench gives the
+three figures from one checked operating point, with the core loop broken at
+g as in the loops bench and the gain read at 10 kHz alone.
 
 Trim
 ----
 
 The trim pins are the gates of five NMOS switches, each across one segment
-of RT (binary weights from 43 kOhm, plus a fixed 97 kOhm). The switches are
-1 um / 0.2 um: long enough for W/L = 5 and an on-resistance near 5% of the
+of RT (binary weights from 53 kOhm, plus a fixed 80 kOhm). The switches are
+1 um / 0.2 um: long enough for W/L = 5 and an on-resistance near 4% of the
 LSB at the slow corner, and small enough that their gate leakage does not
 upset the divider (see the design notes on failures). The code search is a
 five-step binary search on checked operating points at 1.2 V and 27 C, which
-then picks the nearer of the two bracketing codes. At tt (schematic) the
-range is 256 to 343 mV (-15% to +14%), and the trimmed codes of 40 samples
-a corner run from 7 to 12 at slow, 16 to 20 at tt and 25 to 29 at fast.
+then picks the nearer of the two bracketing codes. At 27 C on 40 samples a
+corner (``signoff sim signoff/satref.toml trim``) the codes run from 4 to 8
+at slow_hot, 6 to 10 at slow, 15 to 18 at tt and 24 to 27 at fast, so every
+part keeps at least four codes to either end, and the top code reaches at
+least 312.2 mV (fast). The largest step beside a trim point is 1.05%.
 
 Loops and start-up
 ------------------
@@ -192,11 +220,20 @@ resistor split. Its dominant pole is the error amplifier's first stage with a
 0.2 pF Miller capacitor and a 245 kOhm nulling resistor. With the composite
 pair the gate area at Y grew 25 times, but the pole at Y stays well
 above the crossover, so the compensation was kept and the loop measured
-again: on the extracted cells it crosses over between 1.0 and 1.3 MHz with
-95 to 104 degrees of margin and 42.6 to 46.5 dB of loop gain at 10 kHz,
-which the supply rejection rests on, because the Miller
-capacitor ties g to ground at high frequency and only the loop keeps the
-heads' current from following the ripple. The mirror loop runs through the
+again. The supply rejection at 10 kHz rests on the loop gain there, because
+the Miller capacitor ties g to ground at high frequency and only the loop
+keeps the heads' current from following the ripple.
+
+A 0.9 pF MIM from g to VDD (xcg, in the core above the head row) makes g
+follow the supply at 2.4 GHz, where a transceiver's power amplifier puts
+ripple on it. For the core loop it is a load on the second stage, whose
+pole then fell to near the crossover: with the first compensation the margin
+dropped to 36.6 degrees (fast, 1.32 V, -20 C). A larger Miller capacitor or
+nulling resistor would not fit the error amplifier's area, so its tail went
+from 0.5 to 0.3 uA (1 um to 0.6 um wide), which lowers the first stage's gm
+and the crossover to 0.35 to 0.5 MHz. On the extracted cells the margin is
+62.5 degrees or more, and the gain at 10 kHz 38.4 to 43.5 dB
+(``signoff sim signoff/satref.toml loops``). The mirror loop runs through the
 bias amplifier (+Q, -A) and MNc. Q is a second high-impedance node, so the
 bias amplifier's 0.6 pF output capacitor sits behind 100 kOhm to add a zero
 near 2.6 MHz, and the margin is 70 to 73 degrees. The loops bench measures
@@ -232,7 +269,7 @@ highest V(A), the number of injector firings, MP1's Vsd and the supply
 current, and at the end V(h), the sense node's drop below VDD and the
 injector's and the kick's currents. Released means at most 10 nA in each.
 Off, each leaks under 1 nA (ff, 85 C), and 10 nA injected at g moves VREF by
-0.02 mV at tt. The ramps bench starts the part at code 18 on supply ramps of
+0.02 mV at tt. The ramps bench starts the part at the design code on supply ramps of
 0.1, 1, 3 and 10 ms, with steps of at most 1 us (a 10 ms ramp with 2 us
 steps stopped at the release), and judges each end against the operating
 point from the live guess. Before the ramps it starts Newton at the state
@@ -259,6 +296,27 @@ the transients of the start-up bench, never by an operating point. Line
 regulation is measured on a transient with a supply step, because no op
 method reached the live state of the extracted netlist at ss, 1.32 V, -20 C.
 
+An ac or noise analysis solves its own operating point, after any check that
+a deck makes before it, so a dead or part-live second solve would pass
+unseen (it gives almost no ripple at VREF). The supply rejection at 10 kHz is
+therefore measured on a transient with 5 mV of 10 kHz ripple on the supply,
+and the live state is checked at every sample of that record. The post script
+takes the 10 kHz components of VDD and VREF over whole periods after the
+first, requires the second and third periods to agree within 1%, and gives
+the rejection over both. At slow_hot, 85 C, 10 and 20 mV of ripple read 0.04
+and 0.19 dB below the small-signal figure, and 5 mV reads 0.01 dB below it.
+The ac curve of the datasheet is kept, and the post script refuses it unless
+it meets the transient's figure within 0.5 dB at 10 kHz.
+
+The noise analysis keeps no node voltages of its operating point, but the
+kit's MOS keep their operating-point values after it. The noise bench prints
+them for a few devices and checks the same three things: the difference of
+the Vsg of the error amplifier's two input devices, which share their
+source, is V(Z) - V(X), a head's Vsg is VDD - V(g), and the drain currents of
+every MOS with one end on VDD add up to the supply current. The devices are
+found by their nets in the netlist (satref/netlist.py), because extraction
+renames them.
+
 Behavioural model
 -----------------
 
@@ -280,8 +338,12 @@ fitted. Its elements are:
    supply:             2 Ib + copy + iq
 
 The loop solves for the logarithm of Ib, so the dead state (Ib = 0) lies at
-minus infinity, and below 100 nA the loop sees an extra 1 V of error, as
-the start-up cell would push it; the model therefore has one solution. The
+minus infinity, and well below the fitted current the loop sees an extra
+error of 1 V exp(-(Ib / 0.2 i0)^2), as the start-up cell would push it.
+The term is a Gaussian of Ib because at low current the arms starve M1 and
+V(Z) - V(X) turns positive. A term fading as exp(-Ib / 100 nA) met that in
+a second equilibrium near 0.3 uA when R2P was drawn too wide. At the live
+current the term is below 1e-10 V. The
 drain factor f makes M2 soft at ff and 85 C, where Vgs2 is near 4 VT. The
 copy loss mc is the one thing the ideal circuit lacks: at ss, 1.1 V and
 85 C the heads run short of Vsd, and the copy into P falls by 0.07% for each
@@ -307,19 +369,23 @@ same run and at the same corner as the comparison:
 
 The bench then runs the model and the whole reference at the trim code that
 the trim search picks at 1.2 V and 27 C, at eight temperatures from -20 to
-85 C, on nominal devices. Sign-off run, extracted core and amplifiers:
+85 C, on nominal devices. Third revision, extracted core and amplifiers
+(``signoff sim signoff/satref.toml model``, after the fixes in the design
+notes on failures):
 
-======  ====  ======================  ======================  ======================  =========
-Corner  Code  V_C, largest            V_P, largest            VREF, largest           Model TC
-              difference (mV)         difference (mV)         difference (mV)         (ppm/C)
-======  ====  ======================  ======================  ======================  =========
-tt      18    0.05                    0.21                    0.065                   22.1
-slow    10    0.02                    0.40                    0.051                   43.9
-fast    27    0.09                    0.56                    0.257                   40.3
-======  ====  ======================  ======================  ======================  =========
+========  ====  ======================  ======================  ======================  =========
+Corner    Code  V_C, largest            V_P, largest            VREF, largest           Model TC
+                difference (mV)         difference (mV)         difference (mV)         (ppm/C)
+========  ====  ======================  ======================  ======================  =========
+tt        16    0.21                    0.71                    0.299                   23.7
+slow      8     0.11                    0.38                    0.175                   32.7
+fast      25    0.32                    1.20                    0.595                   54.2
+slow_hot  5     0.17                    0.57                    0.306                   86.7
+========  ====  ======================  ======================  ======================  =========
 
-The remaining error at fast lies between 40 and 85 C, where V_P of the model
-is up to 0.56 mV low. A fit with three temperatures and a quadratic law left
+On the second revision's sizes the differences were 0.065, 0.051 and
+0.257 mV at tt, slow and fast, and the remaining error at fast lay
+between 40 and 85 C, where V_P of the model was up to 0.56 mV low. A fit with three temperatures and a quadratic law left
 0.44 mV there; the cubic through four brings it to 0.26 mV. With the summing arms open
 the model gives V_P = (RP / RB) dVgs exactly, which a unit test checks.
 

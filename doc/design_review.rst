@@ -90,46 +90,95 @@ failing case is kept here with its fix and the test or run that covers it. Runs 
 Crossings
 ---------
 
-Each block's shortest benches were run once, outside CI, at the crossings of
-the specification's ranges, with the core and both amplifiers extracted:
-``make crossings`` (``signoff sim benches/crossings.toml trim tc loops psrr
-startup``), every crossing at 1.1 V. The trim bench checks the live state of
-every operating point it takes.
+Each block's shortest benches run outside CI at the crossings that the
+specification's ranges allow: typical devices when hot, and slow and fast
+devices against weak (wcs) and strong (bcs) passives at both temperature
+ends, every crossing at 1.1 V on nominal devices. ``make crossings`` runs
+``signoff sim benches/crossings.toml trim tc loops psrr startup line
+settle`` on the extracted core and amplifiers and then writes the tables
+below from the run's values with doc/records.py. The crossing configuration
+sets no limit on its rows, so a crossing that misses is recorded and the
+run goes on, while a bench that gives no value stops the target. The trim
+bench checks the live state of every operating point it takes. With two
+runs at a time (``make crossings JOBS=2``) the target took 7 min 28 s.
 
-=============  =========  =========  ==========  ===========  =========  =========  ========  ===========
-Crossing       VREF (mV)  TC         PM core,    Core-loop    PSRR       Start-up    MP1 Vsd   V(Q) - V(A)
-               trimmed    (ppm/C)    mirror      gain 10 kHz  10 kHz     error       (mV)      (mV)
-=============  =========  =========  ==========  ===========  =========  =========  ========  ===========
-ss wcs -20 C   300.70     45.5       104, 73     42.6 dB      45.1 dB    0.16%       346       2.2
-ff bcs 85 C    299.86     36.2       102, 96     42.4 dB      43.9 dB    0.44%       302       0.6
-ss bcs -20 C   297.49     36.2       100, 68     44.6 dB      47.8 dB    0.46%       334       2.8
-ss bcs 85 C    297.49     36.2       107, 99     35.1 dB      27.0 dB    0.46%       224       6.4
-ff wcs -20 C   300.97     121.3      82, 78      44.8 dB      47.3 dB    0.15%       418       -1.6
-ff wcs 85 C    297.15     121.3      103, 92     42.8 dB      45.6 dB    1.12%       322       -0.5
-=============  =========  =========  ==========  ===========  =========  =========  ========  ===========
+.. include:: crossings_table.rst
 
-Every block works at every crossing, each start fires the injector once, and
-the TC stays within its row (ff with wcs resistors is the worst at
-121 ppm/C). One case misses: at ss, 1.1 V, 85 C the PSRR at 10 kHz is
-27.0 dB against 30 dB and the core-loop gain at 10 kHz 35.1 dB against the
-36 dB of our own row. V(A) rises to 0.88 V there, so MP1 keeps only 224 mV
-and the bias amplifier's pair nears triode (mirror-loop gain 23.9 dB against
-55 dB at the slow corner). V(A) - V(X) follows dVgs RS / RB, a ratio, so
-we expect the same with wcs resistors (not run). Two trial mends on the schematic were not
-enough: a bias-amplifier load of 8 um / 4 um gave 28.6 dB, and a pair of
-1 um / 8 um 28.3 dB. A third trial lowered V(A) and V_P together on paper:
-RS 820 um instead of 980 um, RP 1200 um, R2P 1373 um to keep the zero-TC
-weight and R1 7780 um to keep the code. On the schematic at ss, bcs, 1.1 V,
-85 C it made matters worse: V(N) rose against V(X), R2C fed more current
-into X, the branch current rose by about 10% (15.5 uA supply), V(A) went up
-to 0.93 V and left MP1 165 mV, and the PSRR fell to 12.0 dB with 10.2 dB of
-core-loop gain at 10 kHz (``signoff sim benches/crossings.toml psrr loops
-trim --corner ss_bcs_hot --schematic`` on the changed netlist). A lower V(A)
-needs the loading of X by the divider taken into the redesign, which is a
-change of the core's operating point and of its drawn resistors. The
-crossing is now the sign-off corner slow_hot, and ``psrr_10k`` stays listed
-in signoff/pending there with these three attempts, 27.0 dB as built and
-28.6 dB as the best trial.
+The tables hold the run on the third revision's operating point, with the
+g-to-VDD capacitor and the 0.3 uA error-amplifier tail but before the
+0.6 pF capacitors from X and Z to VSS were added (commit "Supply-ripple bench
+at 2.4 GHz and its record outside CI"). Those capacitors cost the core loop
+about 6 degrees of margin at fast, -20 C on the sign-off corners, so the
+core-loop margins of the table read that much high. Every crossing now meets
+every limit: the rejection at 10 kHz is 41.1 dB or more, the line regulation
+0.53 %/V or less and MP1 keeps 322 mV or more. ff with wcs resistors trims to
+code 28 on nominal devices, three codes from the top, which the sign-off's
+trim-range rows do not see, because they hold each process with its own
+passives.
+
+In ``make crossings`` on the netlist of revision 2, every block works at
+every crossing and each start fires the injector once. The TC stays within
+its row, ff with wcs resistors being the worst at 121 ppm/C. One crossing
+misses: at ss, bcs, 1.1 V, 85 C the PSRR at 10 kHz is 27.0 dB against 30 dB,
+the line regulation 3.43 %/V against 2 %/V and the core-loop gain at 10 kHz
+35.1 dB against the 36 dB of our own row. V(A) rises to 0.88 V there, so MP1
+keeps only 224 mV and the bias amplifier's pair nears triode (mirror-loop
+gain 23.9 dB against 54 to 56 dB when cold). We had expected the same with
+wcs passives, because V(A) - V(X) follows dVgs RS / RB, a ratio. The run
+shows otherwise: with wcs passives the branch current is lower, so V(X) is
+306 mV instead of 316 mV and MP1 keeps 241 mV, and the PSRR (31.1 dB), the
+line regulation (1.81 %/V) and the core-loop gain (37.1 dB) are met, if
+narrowly. Typical devices at 85 C give 35.6 dB and 1.08 %/V.
+
+Two trial mends on the schematic were not enough: a bias-amplifier load of
+8 um / 4 um gave 28.6 dB, and a pair of 1 um / 8 um 28.3 dB. A third trial
+lowered V(A) and V_P together on paper: RS 820 um instead of 980 um, RP
+1200 um, R2P 1373 um to keep the zero-TC weight and R1 7780 um to keep the
+code. On the schematic at ss, bcs, 1.1 V, 85 C it made matters worse: V(N)
+rose against V(X), R2C fed more current into X, the branch current rose by
+about 10% (15.5 uA supply), V(A) went up to 0.93 V and left MP1 165 mV, and
+the PSRR fell to 12.0 dB with 10.2 dB of core-loop gain at 10 kHz
+(``signoff sim benches/crossings.toml psrr loops trim --corner ss_bcs_hot
+--schematic`` on the changed netlist). A lower V(A) needs the loading of X
+by the divider taken into the redesign, which is a change of the core's
+operating point and of its drawn resistors. The crossing is now the
+sign-off corner slow_hot, and ``psrr_10k`` stays listed in signoff/pending
+there with these three attempts, 27.0 dB as built and 28.6 dB as the best
+trial.
+
+Supply ripple at 2.4 GHz
+------------------------
+
+benches/rf_ripple.sp puts 20 mV at 2.4 GHz on the supply from 10 ns on
+(10 Ohm source, 2 pF load, design code 16, 40 ps step) and records 10 us.
+The post script compares the mean VREF of each 1 us window with the mean
+before the ripple, checks the live state on each window's means, and gives
+a figure only when the last two windows agree within 0.03 mV, a tenth of
+the limit. A 6 us record did not settle once the core loop's crossover had
+come down to 0.35 to 0.5 MHz. Each corner takes about 20 minutes on one
+thread, so the row runs outside CI (``make ripple``, that is ``signoff sim
+benches/ripple.toml rf_ripple``). Attempts, every one at slow, the worst
+corner:
+
+=================================================  ===============  =====================================
+Design                                             Shift (mV)       Run
+=================================================  ===============  =====================================
+revision 3 sizes, 0.9 pF from g to VDD, 0.3 uA     -2.05            schematic, 10 us record
+error-amplifier tail
+the same with 1 pF from X and from Z to VSS        -0.085           schematic, 10 us record; core-loop
+                                                                    margin 50.5 deg at fast, -20 C
+the same with 0.6 pF from X and from Z to VSS      -0.225           extracted core and amplifiers, as
+(as built)                                                          built
+=================================================  ===============  =====================================
+
+With the capacitor from g to VDD alone, g kept all but 0.41 mV of the
+19.3 mV at VDD, but X carried 9.9 mV: the error amplifier's PMOS pair couples
+its gates to its well, which is VDD. A trial on the second revision's sizes
+found the same and also showed that tying the pair's well to its source
+would take most of that coupling away, which needs a new error-amplifier
+layout. As built, ``make ripple`` gives -0.179 mV at tt, -0.225 mV at slow,
+-0.154 mV at fast and -0.199 mV at slow_hot, all settled within 0.003 mV
+over the last two windows, against 0.3 mV.
 
 The built design and its third revision
 ---------------------------------------
@@ -137,38 +186,56 @@ The built design and its third revision
 The landed design was read once more, and the third revision of the plan
 (the fourth corner, a lower V_P, the power-down pin and the drawn macro) was
 reviewed against it. Cases 28 and 30 came from runs of the landed netlist.
-Only cases 20 and 28 are closed so far, and the others are open with the
-work that will cover each.
+Cases 19, 20, 22, 23, 24, 27, 28 and 30 are closed, 21 and 26 are covered
+as the table says, and 25 and 29 wait for the power-down pin.
 
 ==  ================================================  ========  ==============================================  ===========================================
 #   Failing case                                      Severity  Fix, or reason for none                         Covered by
 ==  ================================================  ========  ==============================================  ===========================================
-19  ss, 1.1 V, 85 C with bcs passives: V(A) leaves    high      Open. The operating point is planned anew with  Locked rows at the corner slow_hot:
-    MP1 224 mV and the bias amplifier's pair near               a lower V_P, on the network model first         ``psrr_10k`` 27.0 dB, ``line_regulation``
-    triode, PSRR 27.0 dB                                                                                        3.43 %/V and ``core_loop_gain_10k``
-                                                                                                                35.1 dB, listed in signoff/pending; own
-                                                                                                                rows on Vsd(MP1) and Vds(MNc) to come
+19  ss, 1.1 V, 85 C with bcs passives: V(A) leaves    high      Closed. The operating point was planned anew    psrr_10k, line_regulation and
+    MP1 224 mV and the bias amplifier's pair near               on the divider's network, then on transistors:  core_loop_gain_10k at slow_hot and both
+    triode, PSRR 27.0 dB                                        RS 199 kOhm, RP 302 kOhm (V_P 475 mV at tt, 27  ends, met; own rows headroom_mp1 (301.5
+                                                                C), arms 183 and 326 kOhm, R1 4.7 MOhm (design  mV), headroom_mnc (156.6 mV) and
+                                                                notes, head room at the low rail)               core_loop_gain_10k_samples (37.2 dB), 40
+                                                                                                                samples at every corner, 1.1 V, -20 and 85
+                                                                                                                C
 20  The injector's release is never judged, and a     medium    The start-up bench prints V(h) and the          ``startup_release``: 40 samples at fast,
     partly-on injector passes every row at 1.32 V,              injector's and the kick's currents at the end   1.32 V, -20 C, at most 0.017 nA against
     -20 C                                                       of every start; released means at most 10 nA    10 nA; ``startup_ramps_release`` on every
                                                                 in each                                         ramp; planted fault
                                                                                                                 ``startup_pulldown_release``
-21  The datasheet claims 1% over the whole range,     medium    Open. The datasheet is to state the accuracy    Yield record at both rails and both
-    which no run counted                                        that runs counted                               temperature ends, with the fourth corner
-22  The yield target ran at the corners' own          medium    Open. The targets are to pass the conditions    ``make crossings`` and ``make yield``,
-    conditions, and the crossing and yield tables               they record, and a script is to write the       with the fourth corner
-    are typed by hand                                           tables from the runs' values
-23  The PSRR and noise figures come from a solve      medium    Open. The ac and noise figures are to come      ``psrr`` and ``noise`` benches, with the
-    other than the one whose live state is checked              from a solve checked on itself                  fourth corner
-24  A lower V_P lowers S, and the top code reaches    high      Open. V_C is to be raised or the arms' share    Own trim-range rows, with the fourth
-    about 291 mV at ff against 297 mV                           cut to 3% or less                               corner
+21  The datasheet claims 1% over the whole range,     medium    The yield record counts the trimmed output      ``make yield``, its range table in the
+    which no run counted                                        with mismatch at both rails and both            error budget; its last run is shortened to
+                                                                temperature ends at every corner, against each  10 parts a condition, which the error
+                                                                part's own 27 C trim and against 297 to 303     budget says
+                                                                mV. The datasheet claims 1% at 27 C and states
+                                                                the range figures that the record counted
+22  The yield target ran at the corners' own          medium    Both targets pass the conditions they record,   ``make crossings`` and ``make yield``; the
+    conditions, and the crossing and yield tables               and end in doc/records.py, which writes the     record script's tests on small values files
+    are typed by hand                                           crossing and yield tables from the runs'
+                                                                values.csv. A missing value, a missing sample
+                                                                or an unreadable line stops it.
+23  The PSRR and noise figures come from a solve      medium    The rejection comes from a transient with 5 mV  ``psrr`` at every corner, within 0.02 dB of
+    other than the one whose live state is checked              of 10 kHz supply ripple, checked live at every  the ac figures; ``noise`` 80.0 uVrms as
+                                                                sample, and the ac curve must meet it within    before. With the start-up cell left out and
+                                                                0.5 dB. The noise bench checks the noise        a dead guess (slow, 1.1 V, -20 C) both
+                                                                analysis's own operating point on device        benches refuse the solve
+                                                                values read after it
+24  A lower V_P lowers S, and the top code reaches    high      Closed. The arms' parallel value was halved     Own rows trim_code_margin (at least two
+    about 291 mV at ff against 297 mV                           and R1 raised, so the arms and the fixed leg    codes from either end) and trim_top_code
+                                                                are 4.2% of R1; V_C was left as it was          (at least 303 mV) on 40 samples at every
+                                                                                                                corner, met with four codes and 312.2 mV
 25  With en low, o1 floats and the error              medium    Open. An NMOS from o1 to VSS gated by enb       Off-current row, with the power-down pin
     amplifier's second stage sinks current from g
-26  slow_hot and the new start-up rows take a whole   medium    Open. Each landing records its CI time in the   CI time in the README; the wake-up inside
-    sign-off run toward an hour                                 README; the release row runs 40 samples at one  the start-up samples comes with the
-                                                                corner and the ramps on nominal devices         power-down pin
-27  A capacitor from g to VDD for the 10 kHz          low       Open. No such capacitor; the 10 kHz rejection   ``psrr_10k`` at slow_hot, with the fourth
-    rejection would take 30 to 120 pF                           rests on head room and loop gain                corner
+26  slow_hot and the new start-up rows take a whole   medium    Each landing records its CI time in the         CI time in the README; the wake-up inside
+    sign-off run toward an hour                                 README; the release row runs 40 samples at one  the start-up samples comes with the power-
+                                                                corner, the ramps and the 2.4 GHz ripple run    down pin
+                                                                on nominal devices, the ripple outside CI
+27  A capacitor from g to VDD for the 10 kHz          low       Closed. No such capacitor; the 10 kHz           psrr_10k at every corner and both ends,
+    rejection would take 30 to 120 pF                           rejection rests on head room and loop gain.     41.1 dB or more
+                                                                The 0.9 pF from g to VDD serves the 2.4 GHz
+                                                                ripple only and changes the 10 kHz figure by
+                                                                under 0.01 dB
 28  A 10 ms supply ramp when cold stops with the      high      The kick is a quarter of the injector, so the   ``startup_ramps``: ramps of 0.1, 1, 3 and
     injector on and g held 0.41 V below VDD                     error amplifier's load it biases cannot hold g  10 ms at every corner, 1.1 and 1.32 V,
                                                                 against the injector, and a hold device gives   -20 and 85 C, nominal, every one settled;
@@ -177,6 +244,11 @@ work that will cover each.
                                                                                                                 in ``make yield``
 29  en drives about seven gates, 0.25 pF              low       Open. The datasheet and the abstract are to     Datasheet pin table, with the power-down
                                                                 give that load                                  pin
-30  At 2.4 GHz the heads rectify supply ripple        high      Open. g is to follow VDD above the loops'       Own RF-ripple row, with the fourth
-    (-1.7 mV of mean VREF at 20 mV)                             bandwidth, counted in the compensation          corner
+30  At 2.4 GHz the heads rectify supply ripple (-1.7  high      Closed. 0.9 pF from g to VDD makes g follow     rf_ripple_shift in ``make ripple``, outside
+    mV of mean VREF at 20 mV)                                   the supply, and 0.6 pF from X and from Z to     CI, every corner on nominal devices: 0.225
+                                                                VSS hold the nodes that the error amplifier's   mV at most (section Supply ripple at 2.4
+                                                                pair couples to its well (VDD). The core loop   GHz)
+                                                                pays about 6 degrees of margin, and the error
+                                                                amplifier's tail went to 0.3 uA to keep it
+                                                                (design notes on failures)
 ==  ================================================  ========  ==============================================  ===========================================

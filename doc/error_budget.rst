@@ -17,7 +17,7 @@ All devices                                                                     
 =============================  ===============================================  ==========  =================
 
 The shares come from the budget bench in ``signoff run
-signoff/satref.toml`` (tt, 1.2 V, 27 C, design code 18, 40 samples, core
+signoff/satref.toml`` (tt, 1.2 V, 27 C, design code 16, 40 samples, core
 and both amplifiers extracted). For each sample the bench runs the same
 netlist five times, with mm_ok = 1 on one group and 0 elsewhere, and once
 with mismatch off everywhere, and prints each group's deviation from the run
@@ -86,38 +86,93 @@ Every one of the 120 trimmed samples lies within 297 to 303 mV, and 3 sigma
 Yield beyond 40 samples
 -----------------------
 
-Forty samples say little about yield, so ``make yield`` runs 300 fixed-seed
-samples of the trimmed output at 1.1 V, 27 C at each corner, and of the
-dead-rail start at slow, 1.1 V, 85 C, the hot and low corner where the heads
-have the least headroom. Both use the sign-off configuration, with the core
-and both amplifiers extracted. Its last run (47 min 40 s on 8 cores) counted:
+Forty samples say little about yield, so ``make yield`` counts more parts
+with fixed seeds. Its configuration includes the sign-off configuration, so
+the same cells are drawn and extracted. It runs four cases:
 
-==================================  =========  ==========================================
-Case                                Failing    Worst
-==================================  =========  ==========================================
-trimmed VREF, tt, 297 to 303 mV     0 of 300   298.41 mV (sample 228), codes 16 to 20
-trimmed VREF, slow                  0 of 300   298.47 mV (sample 147), codes 7 to 12
-trimmed VREF, fast                  0 of 300   298.21 mV (sample 179), codes 24 to 29
-dead-rail start, slow, 85 C, 3%     0 of 300   1.15% (sample 145)
-==================================  =========  ==========================================
+* the trimmed output at 1.1 V and 27 C, 300 samples a corner, counted inside
+  297 to 303 mV.
+* the trimmed output of the first parts of the same draw at 1.1 and 1.32 V
+  and at -20 and 85 C at every corner, counted within 3 mV (1% of 300 mV) of
+  the same part's output at its 1.2 V, 27 C trim, and inside 297 to 303 mV.
+* 300 dead-rail and live-rail starts at slow_hot, 1.1 V, at -20 and at 85 C,
+  counted within 3% of each part's own trim.
+* the 10 ms supply ramp on 40 samples at slow_hot, 1.1 V, at -20 and at
+  85 C, where the ramps of the sign-off run reach their settled band latest,
+  counted within 1% of each part's operating point at the design code.
 
-Every one of the 300 starts fired the injector once from the live rail, and
-the highest-current sample (124, 9.72 uA) kept 214 mV of Vsd on MP1.
+The trim bench searches the code at 1.2 V and 27 C and then prints the output
+at the run's supply and temperature, together with the output at the trim
+(``vtrim_mv``) and the change from it (``drift_mv``). A part keeps its seed
+in every run, so the record checks that each part lands on the same code and
+the same trimmed output in the 27 C run and at every rail and temperature
+end. At the end doc/records.py writes the tables below from the runs'
+values. A part that changed between runs, a missing value, a missing sample
+or a line it cannot read stops it, so the tables are whole or not written.
 
-The 10 ms supply ramp runs on 40 samples at slow_hot, 1.1 V, at -20 and
-85 C, where the ramps of the sign-off run reach their settled band latest
-(``signoff sim benches/yield.toml ramp_10ms --samples 40 --corner slow_hot
---at vdd=1.1 --at temp=-20,85``, the last line of ``make yield``, 11 min on
-8 cores). Each sample is judged against its own operating point at code 18:
+Sample counts
+~~~~~~~~~~~~~
 
-=====================  =========  ===============  ===================  ====================
-Case                   Failing    Worst error      Settled from VDD     Injector, kick at end
-=====================  =========  ===============  ===================  ====================
-10 ms ramp, -20 C, 1%  0 of 40    0.0000%          0.887 to 0.951 V     at most 0.0004 nA
-10 ms ramp, 85 C, 1%   0 of 40    0.0011% (22)     1.032 to 1.069 V     at most 0.069 nA
-=====================  =========  ===============  ===================  ====================
+We timed each bench from its run folders on a few samples at every corner
+and condition of the target, with two runs at a time on the shared 8-core
+machine: ``make yield YIELD_SAMPLES=3 RANGE_SAMPLES=3 START_SAMPLES=3
+RAMP_SAMPLES=3 JOBS=2`` (16 min 54 s) and, for the range case,
+``signoff sim benches/yield.toml trim --samples 10 --corner
+tt,slow,fast,slow_hot --at vdd=1.1,1.32 --at temp=-20,85`` (160 sample
+runs, 19 min 10 s). Each run is one ngspice process, so the core-minutes
+below divided by 8 give the time on 8 cores.
 
-Newton from the old stuck state found the live core in all 80.
+===========================  ============  ===========  =========  ============
+Case                         Time a run    Runs a part  Parts      Core-minutes
+===========================  ============  ===========  =========  ============
+trimmed output, 27 C         8.2 s         4            300        164
+trimmed output, range        13.5 s        16           60         216
+dead-rail start, slow_hot    24.5 s        2            300        245
+10 ms ramp, slow_hot         53 s          2            40         71
+all                                                                696
+===========================  ============  ===========  =========  ============
+
+Every rail and temperature end searches the code again, so a range run
+costs as much as a 27 C run. The range case's time a run is the mean over
+the 160 runs and includes one long run. At slow, 1.32 V, -20 C, sample 2
+took 9 min 45 s (9 min 7 s in the first timing run), nearly all of it in the
+one operating point of its trimmed output, which ngspice solves as a
+transient operating point. Every other run took 19 s or less (9.9 s on
+average). One such part in 160 runs is a thin estimate, so the range case
+keeps some margin.
+
+The fixed cases take 480 core-minutes, 60 minutes on 8 cores, which leaves
+about 30 minutes for the range case. We chose 60 parts a corner
+(``RANGE_SAMPLES = 60``), 696 core-minutes in all or about 87 minutes on
+8 cores. The range record does not reach 300 parts: 300 parts at both rails
+and both temperature ends at every corner would take about 1,080
+core-minutes on their own and the whole target about 195 minutes on 8
+cores. Note that the last 300-sample record of the trimmed output and the
+hot start took 47 min 40 s on 8 cores for runs that our per-run times put at
+about 31 minutes, so on a busy machine the target may run up to half as long
+again.
+
+The tables below hold the last run of the target, and their first lines
+give its sample counts. That run was shortened to fit beside the other work
+of the third revision's landing: ``make yield JOBS=5 YIELD_SAMPLES=100
+RANGE_SAMPLES=10 START_SAMPLES=40 RAMP_SAMPLES=10`` (about 30 minutes with
+other jobs on the machine). It is therefore no record of 300 parts: 100 parts
+a corner at 27 C, 10 at each rail and temperature end, and 40 starts and 10
+ramps at each end of slow_hot. The full counts remain the target's defaults
+and have not been run on this operating point. It ran on the sizes of the
+third revision before the 0.6 pF capacitors from X and Z to VSS were added
+(commit "Supply-ripple bench at 2.4 GHz and its record outside CI"). Those
+capacitors change no operating point, so the trimmed outputs, codes and
+settled errors stand; the start-up transients themselves are not the same.
+
+.. include:: yield_table.rst
+
+In this run every part at every corner, rail and temperature end stays within
+1% of its own trim (worst -2.47 mV, slow_hot, 1.1 V, -20 C, sample 6). One
+part leaves 297 to 303 mV: fast, 1.1 V, 85 C, at 296.95 mV. In the timing
+runs on the second revision's sizes two parts had already left a window at
+1.1 V and 85 C (tt, sample 3, at 296.91 mV, and slow_hot, sample 9, moved by
+-3.03 mV from its trim).
 
 Prediction from the model
 -------------------------
@@ -146,9 +201,10 @@ fast     234.84 to 314.53   39.6 to     298.38 to 301.62 mV  0 of 100,000       
                             40.7 ppm/C                                                          30
 =======  =================  ==========  ===================  =================  ==============  ======
 
-The prediction agrees with the 300-sample yield run (0 failing, codes 16 to
-20, 7 to 12 and 24 to 29) and shows that the box TC hardly depends on the
-code, as the zero-TC condition on R2C/R2P alone promises. It leaves out how
+The predicted codes agree with those of the 300-sample yield run on the
+netlist of revision 2 (codes 16 to 20, 7 to 12 and 24 to 29 at tt, slow and
+fast), and the prediction shows that the box TC hardly depends on the code,
+as the zero-TC condition on R2C/R2P alone promises. It leaves out how
 mismatch changes the TC of each part, so the margin over temperature (down to
 0.04% at fast) is no yield figure: the dead-rail start row
 holds every sample to 3% at both temperature ends.

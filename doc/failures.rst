@@ -257,3 +257,70 @@ ngspice ignores an unknown model parameter
 A card with a parameter that the module lacks ran without a word and used
 the default. The fit now checks every name of the card against the
 parameters that veriloga/satref.va declares before the model bench runs.
+
+The planned operating point left MP1 short of its budget
+--------------------------------------------------------
+
+The network plan of the third revision gave MP1 326 mV at slow_hot, 1.1 V,
+85 C with RS at 205 kOhm, and the transistors gave 304 mV. The plan takes X
+as a stiff source, but with the summing arms halved to a parallel value of
+117 kOhm, N feeds X with 0.4 uA. M1 then carries more than the head
+current, V_C rises, and the box TC at code 18 came out near 60 ppm/C with
+VREF rising. RS went down to 199 kOhm (12 segments of 65 um) and R2C/R2P was
+set again on transistors, from 196/291 to 183/326 kOhm. The trim codes
+landed exactly where the plan put them.
+
+A capacitor from g to VDD took the core loop's margin
+-----------------------------------------------------
+
+With 1 pF from g to VDD for the 2.4 GHz ripple, the core loop crossed over
+at 0.52 MHz with 36.6 degrees of margin at fast, 1.32 V, -20 C (schematic),
+against 98 degrees without it. The capacitor loads the error amplifier's
+second stage, whose pole fell to near the crossover. A 0.4 pF Miller
+capacitor gave 54 degrees but 37.1 dB of loop gain at 10 kHz at slow_hot,
+and neither it nor a longer nulling resistor fits the amplifier's area.
+Shrinking the second-stage device to 1 um / 8 um, to cut the capacitance at
+o1, made it worse (7 degrees): that capacitance was part of the pole
+splitting. The fix lowers the first stage's gm instead: the tail went from
+0.5 to 0.3 uA, and the capacitor from 1 to 0.9 pF. The margin is now 62.5
+degrees or more and the gain at 10 kHz 38.4 dB or more on the extracted
+cells, and the supply current fell by 0.26 uA.
+
+The model settled in a second equilibrium under the R2P fault
+-------------------------------------------------------------
+
+With the new divider and R2P drawn at twice its width, the model bench
+stopped at slow_hot, -20 C with the model's branch current at 0.29 uA. At
+such currents the arms draw more from X than the low V_P gives back, M1
+starves and V(Z) - V(X) turns positive, so the start-up term
+1 V exp(-Ib / 100 nA) (56 mV there) met it in a second solution. The fault
+was then an error instead of a caught failure. The term now fades as a
+Gaussian of Ib over a fifth of the fitted current, 0.48 V at 0.29 uA and
+below 1e-10 V at the live current. Written with ``**``, OpenVAF's
+derivative of the square gave NaN at Ib = 0 and every operating point
+failed, so the model writes the square as a product.
+
+The capacitor from g to VDD moved the ripple into X
+---------------------------------------------------
+
+With 0.9 pF from g to VDD the head gate follows the supply at 2.4 GHz
+(0.41 mV of the 19.3 mV ripple at VDD stays across Vsg), yet the mean VREF
+still fell by 1.8 mV at slow. X carries 9.9 mV of the ripple: the error
+amplifier's PMOS input pair couples its gates to its well, which is VDD,
+and the heads' Cgd now couples A to a gate that moves with the supply. M1
+and M2 rectify that ripple unequally, and the core loop answers with g. The
+2.4 GHz row stays open with its attempts in the design review.
+
+The model's core fixture and its sweep after the new operating point
+--------------------------------------------------------------------
+
+Two faults met in the first clean-clone CI run on the third revision. The
+model bench's core fixture still guessed V(P) = 0.57 V, the second
+revision's value. X and P are top-level nets there, out of the shared
+guess's reach, so Newton failed at fast, -20 C and ngspice's transient
+fallback ran for over 20 minutes before the run was stopped. The fixture now
+guesses 0.46 V and solves at once. With the 0.3 uA error-amplifier tail, the
+fit of the copy loss mc came out at -1e-4 at fast. A copy that grows with the
+square of the current let the network find a second solution at 1e28 A at
+85 C, and the model's difference read 1.8e67 mV. mc is now held at zero or
+more, which moves nothing measurable (fast: 0.60 mV, 54 ppm/C).

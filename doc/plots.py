@@ -111,7 +111,7 @@ def draw_psrr(axes):
 
 def draw_noise(axes):
     frequency, density = curve(RUN / "noise" / "tt" / "noise_density.txt")
-    axes.plot(frequency, density * 1e9, label="tt, 1.2 V, 27 C, code 18")
+    axes.plot(frequency, density * 1e9, label="tt, 1.2 V, 27 C, code 16")
     axes.set_yscale("log")
     axes.set_yticks([100, 200, 500, 1000, 2000, 5000])
     axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
@@ -144,14 +144,14 @@ def draw_startup_ramp(axes):
 def main():
     save("vref_temperature.png", draw_temperature, "temperature (C)", "VREF (mV)",
          "VREF after a 27 C, 1.2 V trim: transistors (dots), model (lines)")
-    save("vref_untrimmed.png", draw_untrimmed, "untrimmed VREF at code 18, 1.1 V, 27 C (mV)",
+    save("vref_untrimmed.png", draw_untrimmed, "untrimmed VREF at code 16, 1.1 V, 27 C (mV)",
          "samples of 40", "Untrimmed spread, mismatch samples")
-    save("psrr.png", draw_psrr, "frequency (Hz)", "PSRR (dB)", "Supply rejection, 2 pF load, code 18", log_x=True)
+    save("psrr.png", draw_psrr, "frequency (Hz)", "PSRR (dB)", "Supply rejection, 2 pF load, code 16", log_x=True)
     save("noise.png", draw_noise, "frequency (Hz)", "output noise (nV/sqrt(Hz))", "Output noise density",
          log_x=True)
     save("startup.png", draw_startup, "time (us)", "voltage (V)", "Start from a dead rail, 10 us ramp, worst sample")
     save("startup_ramp.png", draw_startup_ramp, "time (ms)", "voltage (V)",
-         "Start on a 10 ms supply ramp, latest to settle, code 18")
+         "Start on a 10 ms supply ramp, latest to settle, code 16")
 
 
 if __name__ == "__main__":

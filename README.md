@@ -41,10 +41,21 @@ way in doc/failures.rst.
 | vref | output | 300 mV, for a load of 2 pF and no DC current |
 | trim0 to trim4 | input | trim code, trim0 the LSB, a pin at VDD is a 1; VREF rises with the code |
 
-Code 18 is the untrimmed design point. The trim search is run once per part
+Code 16 is the untrimmed design point, the typical part's trim. The trim search is run once per part
 at 1.2 V and 27 C and picks the code nearest to 300 mV.
 
 ## Results
+
+The table below is from the clean-clone CI run on commit a75f0bb, the
+second revision's operating point. The third revision (RS 199 kOhm, RP
+302 kOhm, arms 183 and 326 kOhm, R1 4.7 MOhm, design code 16, capacitors
+from g to VDD and from X and Z to VSS, error-amplifier tail 0.3 uA) has not
+yet finished a clean-clone CI run, so its figures are not in this table.
+Its rows as run by ``signoff sim`` on the extracted core and amplifiers are
+in doc/design.rst (head room, trim, loops) and doc/design_review.rst
+(findings 19 to 30, crossings, 2.4 GHz ripple). In those runs every locked
+row and every own row is met at the four corners, the slow_hot rows of the
+table below included, and only the noise stretch row is missed.
 
 Every figure below comes from `signoff run signoff/satref.toml` of the last
 clean-clone CI run (its build/signoff/satref/spec/table.md and values.csv),
@@ -151,8 +162,9 @@ is on the list in signoff/pending.
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/ |
 | `make rules` | runs the project's own LU.b and wide-metal spacing check on the drawn cells |
 | `make test` | installs the Python packages, runs the unit tests and the rule check, then `signoff run` on every configuration in signoff/ |
-| `make crossings` | runs the shortest benches at the crossings of the specification's ranges (outside CI) |
-| `make yield` | runs 300 fixed-seed samples of the trimmed output and of the hot start, and the 10 ms supply ramp on 40 samples at slow_hot (outside CI) |
+| `make crossings` | runs the shortest benches at the crossings of the specification's ranges and writes doc/crossings_table.rst from their values (outside CI) |
+| `make yield` | counts fixed-seed samples of the trimmed output at 27 C and at both rails and temperature ends, of the dead-rail start at slow_hot and of the 10 ms supply ramp, and writes doc/yield_table.rst from their values (outside CI; the sample counts are make variables, see the error budget) |
+| `make ripple` | runs the 2.4 GHz supply-ripple record at every corner, about 20 minutes a corner (outside CI; its last run is in the design review) |
 | `make sweep` | fits the model at every corner and writes VREF at every code over temperature, with the trimmed spread it predicts (outside CI, after a `signoff run`) |
 | `make datasheet` | redraws the datasheet's plots from the logs of the last `signoff run` |
 
@@ -168,5 +180,5 @@ CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
 | benches/ | ngspice decks and the sign-off command benches |
 | satref/ | measurement code: trim search, box-method TC, loop gain, waveforms, ngspice runner, layout rules, model fit, spread prediction |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code, and the planted faults in tests/faults/ |
-| doc/ | datasheet, design notes and plots |
+| tests/ | unit tests of the measurement code and the record script, their small inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | datasheet, design notes, plots, and the record script with the tables it writes |
