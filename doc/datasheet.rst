@@ -57,11 +57,6 @@ Trim pins                   static logic levels at VDD or VSS
 Electrical characteristics
 --------------------------
 
-The table below still holds the second revision's figures (clean-clone CI
-run on commit a75f0bb). The third revision's operating point, with its head
-room, trim range and 2.4 GHz ripple figures, is in the design notes and the
-design review until its own clean-clone run has finished.
-
 Each figure comes from the run named beside it. "Sign-off" is
 ``signoff run signoff/satref.toml`` of the last clean-clone CI run, with the
 core, bias_ota and error_amp simulated from their extracted layouts
@@ -75,36 +70,38 @@ run.
 =====================================  ========  ========  ========  ======  ======================================
 Parameter                              Min       Typ       Max       Unit    Source and run
 =====================================  ========  ========  ========  ======  ======================================
-VREF, trimmed, nominal devices,        297.49    300.34    300.70    mV      extracted; sign-off, trim
+VREF, trimmed, nominal devices,        298.05    299.49    300.07    mV      extracted; sign-off, trim
 each corner's own supply and temp.
-VREF, trimmed, mismatch, 1.1 V, 27 C   298.37    300.00    301.39    mV      extracted; sign-off, trim, 160 samples
-Untrimmed sigma/mean, 1.1 V, 27 C      0.82      0.89      0.96      %       extracted; sign-off, untrimmed
-Temperature coefficient after trim,    18.8      18.8      45.5      ppm/C   extracted; sign-off, tc (box method)
+VREF, trimmed, mismatch, 1.1 V, 27 C   298.52    299.96    301.34    mV      extracted; sign-off, trim, 160 samples
+Untrimmed sigma/mean, 1.1 V, 27 C      0.92      0.95      1.00      %       extracted; sign-off, untrimmed
+Temperature coefficient after trim,    17.3      17.3      95.3      ppm/C   extracted; sign-off, tc (box method)
 -20 to 85 C
-Line regulation, 1.1 to 1.32 V,        0.30      0.69      3.43      %/V     extracted; sign-off, line; the maximum
--20 and 85 C                                                                 (slow_hot, 85 C) misses the 2 %/V limit
-PSRR at 10 kHz, 1.1 V, 2 pF,           27.0      41.7      50.2      dB      extracted; sign-off, psrr; the minimum
--20 and 85 C                                                                 (slow_hot, 85 C) misses the 30 dB limit
-Supply current, 1.2 V, 27 C, tt                  8.84                uA      extracted; sign-off, current
-Supply current, -20 to 85 C, every     6.33                12.00     uA      extracted; sign-off, model (transistor
+Line regulation, 1.1 to 1.32 V,        0.14      0.17      0.53      %/V     extracted; sign-off, line
+-20 and 85 C
+PSRR at 10 kHz, 1.1 V, 2 pF,           41.1      44.2      47.2      dB      extracted; sign-off, psrr
+-20 and 85 C
+Mean VREF shift, 20 mV of 2.4 GHz      -0.225    -0.179    -0.154    mV      extracted; ``make ripple``, nominal
+ripple on the supply, 2 pF                                                   devices (design review)
+Supply current, 1.2 V, 27 C, tt                  8.80                uA      extracted; sign-off, current
+Supply current, -20 to 85 C, every     6.16                12.08     uA      extracted; sign-off, model (transistor
 corner's own supply                                                          operating points)
-Settling within 1% after a 10 us       15.0      17.0      19.2      us      extracted; sign-off, settle
+Settling within 1% after a 10 us       17.9      19.7      24.3      us      extracted; sign-off, settle
 supply ramp
-Error of a dead-rail start against     0.003     0.23      1.34      %       extracted; sign-off, startup, 320
+Error of a dead-rail start against     0.008     0.21      0.85      %       extracted; sign-off, startup, 320
 the 27 C trimmed value, 1.1 V,                                               starts, 80 a corner
 -20 and 85 C
-Error after supply ramps of 0.1, 1,    0         0.0001    0.0016    %       extracted; sign-off, ramps, nominal
+Error after supply ramps of 0.1, 1,    0         0         0.0036    %       extracted; sign-off, ramps, nominal
 3 and 10 ms, against the steady                                              devices
 supply, 1.1 and 1.32 V, -20 and 85 C
-Injector and kick current after a      0.0003    0.12      0.89      nA      extracted; sign-off, ramps
+Injector and kick current after a      0.0003    0.12      0.88      nA      extracted; sign-off, ramps
 start, nominal devices
-Phase margin, core loop, 1.1 and       83.4      96.6      108.6     deg     extracted; sign-off, loops
+Phase margin, core loop, 1.1 and       55.5      61.8      80.3      deg     extracted; sign-off, loops
 1.32 V, -20 and 85 C
-Phase margin, mirror loop              64.3      79.5      100.7     deg     extracted; sign-off, loops
-Output noise, 10 Hz to 100 kHz                   80.0                uVrms   extracted; sign-off, noise (.noise)
-Output resistance at the trim code,    442       751       1043      kOhm    model; ``make sweep``, three corners
+Phase margin, mirror loop              52.9      62.3      83.8      deg     extracted; sign-off, loops
+Output noise, 10 Hz to 100 kHz                   86.8                uVrms   extracted; sign-off, noise (.noise)
+Output resistance at the trim code,    466       862       1239      kOhm    model; ``make sweep``, four corners
 27 C
-Model against transistors, -20 to      0.051     0.065     0.257     mV      model; sign-off, model
+Model against transistors, -20 to      0.17      0.30      0.60      mV      model; sign-off, model
 85 C, trim code
 =====================================  ========  ========  ========  ======  ======================================
 
@@ -122,45 +119,47 @@ The output rises with the code by 0.8 to 1.1% a step. Trim once at 27 C
 and 1.2 V: measure VREF at the end codes, then bisect, and keep the code
 whose output is nearest to 300 mV (seven measurements). Code 16 is the
 untrimmed design point. At tt the model gives, at 27 C and 1.2 V (``make
-sweep``):
+sweep`` after the clean-clone CI run of the third revision):
 
 ====  =========  ====  =========  ====  =========  ====  =========
 Code  VREF (mV)  Code  VREF (mV)  Code  VREF (mV)  Code  VREF (mV)
 ====  =========  ====  =========  ====  =========  ====  =========
-0     256.10     8     274.05     16    294.78     24    318.81
-1     258.16     9     276.40     17    297.51     25    322.00
-2     260.31     10    278.88     18    300.37     26    325.36
-3     262.44     11    281.31     19    303.21     27    328.68
-4     264.74     12    283.96     20    306.28     28    332.30
-5     266.93     13    286.49     21    309.22     29    335.76
-6     269.24     14    289.14     22    312.32     30    339.42
-7     271.51     15    291.77     23    315.38     31    343.04
+0     261.06     8     278.91     16    299.44     24    323.16
+1     263.12     9     281.25     17    302.15     25    326.32
+2     265.26     10    283.71     18    304.98     26    329.62
+3     267.38     11    286.14     19    307.79     27    332.91
+4     269.66     12    288.74     20    310.81     28    336.44
+5     271.85     13    291.26     21    313.73     29    339.87
+6     274.14     14    293.89     22    316.79     30    343.45
+7     276.41     15    296.50     23    319.82     31    347.02
 ====  =========  ====  =========  ====  =========  ====  =========
 
-At the slow corner the range is 276.6 to 369.9 mV and at the fast corner
-234.8 to 314.5 mV, so the trim codes move to 6 to 13 and 23 to 30 for the
-spread that mismatch gives.
+At the slow corner the range is 281.8 to 374.1 mV, at slow_hot 287.2 to
+381.1 mV (both at 1.1 V) and at the fast corner 239.4 to 318.2 mV (1.32 V).
+In the sign-off run the 40 mismatch samples of each corner trimmed to codes
+14 to 19 at tt, 5 to 11 at slow, 23 to 28 at fast and 3 to 8 at slow_hot.
 
 Output
 ------
 
 VREF is the tap of a resistor divider, so its output resistance is high:
-751 kOhm at tt (442 to 1043 kOhm over the corners, model). A DC load of R
-pulls VREF down by about Rout / R, so 0.1% allows no less than about
-1 GOhm. Drive the gate of a MOS input (the LDO's error amplifier) or buffer
-the output. A load capacitor adds a pole at 1 / (2 pi Rout C), 106 kHz for
+862 kOhm at tt (466 to 1239 kOhm over the corners, model, ``make sweep``).
+A DC load of R pulls VREF down by about Rout / R, so 0.1% allows no less
+than about 1.2 GOhm. Drive the gate of a MOS input (the LDO's error amplifier) or buffer
+the output. A load capacitor adds a pole at 1 / (2 pi Rout C), 92 kHz for
 the 2 pF of the benches; a larger capacitor lowers the noise bandwidth but
 lengthens the settling in proportion (about 5 Rout C to 1%).
 
 Supply rejection and noise
 --------------------------
 
-At tt the rejection at low frequency is about 58 dB. It rests on the core
-loop, whose gain falls above a few kHz. At 10 kHz it is 43.9 dB or more at
-1.1 V, and at tt it has a minimum near 24 dB around 400 kHz before the
-output capacitor takes over. Below about 2 kHz the noise density falls as
-one over the square root of frequency, so flicker noise sets most of the
-integrated figure.
+At tt and 1.1 V the rejection at 100 Hz is 65 to 71 dB (85 and -20 C). It
+rests on the core loop, whose gain falls above a few kHz. At 10 kHz it is
+41.1 dB or more at 1.1 V at every corner and both temperature ends, and it
+has a minimum of 21 to 24 dB between 220 and 360 kHz before the output
+capacitor takes over (sign-off, psrr, its ac curves). Below about 2 kHz the
+noise density falls as one over the square root of frequency, so flicker
+noise sets most of the integrated figure.
 
 .. image:: psrr.png
 .. image:: noise.png
@@ -195,8 +194,8 @@ and 10 ms the output reaches the value it holds on a steady supply at every
 corner, at 1.1 and 1.32 V and at -20 and 85 C (nominal devices). Below is
 the 10 ms ramp of the sign-off run whose output reached its 1% band latest.
 The injector works weakly while VDD is below about 0.6 V and is released
-there. The output reaches its 1% band between VDD = 0.85 V (fast, -20 C)
-and 1.08 V (slow_hot, 85 C, on the way to 1.32 V).
+there. The output reaches its 1% band between VDD = 0.78 V (fast, -20 C)
+and 0.98 V (slow_hot, 85 C, on the way to 1.32 V).
 
 .. image:: startup_ramp.png
 
@@ -231,9 +230,8 @@ the trimmed leg with its five switches and R1, so the loading of X and P by
 the divider, the code and the output resistance come out of the network.
 Its parameters are fitted at each corner from block simulations of the same
 netlist, and at the trim code it agrees with the transistors within
-0.30 mV at tt, 0.18 mV at slow, 0.60 mV at fast and 0.31 mV at slow_hot
-from -20 to 85 C (``signoff sim signoff/satref.toml model``, third
-revision).
+0.30 mV at tt, 0.17 mV at slow, 0.60 mV at fast and 0.31 mV at slow_hot
+from -20 to 85 C (sign-off, model).
 The model holds the supply at the value of its fit, so it carries neither
 line regulation nor supply rejection. Its start-up is a term that pushes the
 loop out of the dead state well below the fitted current, not the start-up
@@ -245,11 +243,8 @@ Unmet figures
 ===================================================  ==========  ===========
 Figure                                               Limit       Best
 ===================================================  ==========  ===========
-Output noise, 10 Hz to 100 kHz (stretch)             60 uVrms    80.0 uVrms
-PSRR at 10 kHz at ss, 1.1 V, 85 C with bcs passives  30 dB       27.0 dB
-(a crossing outside the sign-off corners)                        (28.6 dB in
-                                                                 a trial)
+Output noise, 10 Hz to 100 kHz (stretch)             60 uVrms    86.8 uVrms
 ===================================================  ==========  ===========
 
-The second case is run outside CI (``make crossings``); three recorded
-attempts to mend it are in the design review.
+Every other row of the specification is met at the four corners in the
+sign-off run.

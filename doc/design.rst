@@ -181,15 +181,15 @@ instead of 326 mV at slow_hot, 85 C. The plan takes X as a stiff source,
 and the lower arms now feed X with 0.4 uA from N, which raises V_C and with
 it the zero-TC weight. RS went down to 199 kOhm and R2C/R2P was set again on
 transistors (183 and 326 kOhm). Rows on 40 samples at every corner, 1.1 V,
--20 and 85 C, extracted core and amplifiers (``signoff sim
-signoff/satref.toml headroom``):
+-20 and 85 C, extracted core and amplifiers (headroom bench of the sign-off
+run, clean-clone CI run of the third revision):
 
 ===================================  ==========  ==========================
 Figure                               Budget      Worst sample
 ===================================  ==========  ==========================
-Vsd of MP1                           300 mV      301.5 mV (slow_hot, 85 C)
-Vds of MNc                           150 mV      156.6 mV (fast, 85 C)
-Core-loop gain at 10 kHz             36 dB       37.2 dB (slow, -20 C)
+Vsd of MP1                           300 mV      303.1 mV (slow_hot, 85 C)
+Vds of MNc                           150 mV      157.1 mV (fast, 85 C)
+Core-loop gain at 10 kHz             36 dB       37.0 dB (slow, -20 C)
 ===================================  ==========  ==========================
 
 The margins are thin on both sides of V(A), because V_C moves 100 mV
@@ -207,10 +207,11 @@ LSB at the slow corner, and small enough that their gate leakage does not
 upset the divider (see the design notes on failures). The code search is a
 five-step binary search on checked operating points at 1.2 V and 27 C, which
 then picks the nearer of the two bracketing codes. At 27 C on 40 samples a
-corner (``signoff sim signoff/satref.toml trim``) the codes run from 4 to 8
-at slow_hot, 6 to 10 at slow, 15 to 18 at tt and 24 to 27 at fast, so every
-part keeps at least four codes to either end, and the top code reaches at
-least 312.2 mV (fast). The largest step beside a trim point is 1.05%.
+corner (trim bench of the sign-off run, clean-clone CI run of the third
+revision) the codes run from 3 to 8 at slow_hot, 5 to 11 at slow, 14 to 19
+at tt and 23 to 28 at fast, so every part keeps at least three codes to
+either end, and the top code reaches at least 309.2 mV (fast). The largest
+step beside a trim point is 1.01%.
 
 Loops and start-up
 ------------------
@@ -231,12 +232,15 @@ pole then fell to near the crossover: with the first compensation the margin
 dropped to 36.6 degrees (fast, 1.32 V, -20 C). A larger Miller capacitor or
 nulling resistor would not fit the error amplifier's area, so its tail went
 from 0.5 to 0.3 uA (1 um to 0.6 um wide), which lowers the first stage's gm
-and the crossover to 0.35 to 0.5 MHz. On the extracted cells the margin is
-62.5 degrees or more, and the gain at 10 kHz 38.4 to 43.5 dB
-(``signoff sim signoff/satref.toml loops``). The mirror loop runs through the
+and the crossover to 0.35 to 0.5 MHz. The capacitors from X and Z to VSS
+that came next cost about 6 degrees more. On the extracted cells the margin
+is 55.5 degrees or more (fast, 1.32 V, -20 C), and the gain at 10 kHz 38.4
+to 43.5 dB (loops bench of the sign-off run, clean-clone CI run of the
+third revision). The mirror loop runs through the
 bias amplifier (+Q, -A) and MNc. Q is a second high-impedance node, so the
 bias amplifier's 0.6 pF output capacitor sits behind 100 kOhm to add a zero
-near 2.6 MHz, and the margin is 70 to 73 degrees. The loops bench measures
+near 2.6 MHz, and the margin is 52.9 degrees or more (slow_hot, 1.32 V,
+-20 C) in the same run. The loops bench measures
 both by Middlebrook's double injection at a break between each amplifier's
 output and the gate it drives.
 
@@ -276,10 +280,12 @@ point from the live guess. Before the ramps it starts Newton at the state
 where the old cell stuck and requires the live core there, because that
 state was an equilibrium which a transient with coarse steps kept and one
 with fine steps left. On the extracted core and amplifiers every ramp settles
-within 0.002% at every corner, at 1.1 and 1.32 V and at -20 and 85 C, and the
-core reaches its band at VDD = 0.85 V (fast, cold) to 1.08 V (slow_hot, hot,
-1.32 V) on the 10 ms ramp (``signoff sim signoff/satref.toml ramps
---samples 0 --at vdd=1.1,1.32 --at temp=-20,85``).
+within 0.004% at every corner, at 1.1 and 1.32 V and at -20 and 85 C, and the
+core reaches its band at VDD = 0.78 V (fast, cold) to 0.98 V (slow_hot, hot,
+1.32 V) on the 10 ms ramp (sign-off run, ramps bench, clean-clone CI run of
+the third revision). At each place the four ramps' errors agree to the four
+decimals printed, so the small error is that of the transient's end against
+the operating point, not of the ramp.
 
 Operating points in the benches
 -------------------------------
@@ -370,15 +376,15 @@ same run and at the same corner as the comparison:
 The bench then runs the model and the whole reference at the trim code that
 the trim search picks at 1.2 V and 27 C, at eight temperatures from -20 to
 85 C, on nominal devices. Third revision, extracted core and amplifiers
-(``signoff sim signoff/satref.toml model``, after the fixes in the design
-notes on failures):
+(model bench of the sign-off run, clean-clone CI run of the third revision,
+after the fixes in the design notes on failures):
 
 ========  ====  ======================  ======================  ======================  =========
 Corner    Code  V_C, largest            V_P, largest            VREF, largest           Model TC
                 difference (mV)         difference (mV)         difference (mV)         (ppm/C)
 ========  ====  ======================  ======================  ======================  =========
 tt        16    0.21                    0.71                    0.299                   23.7
-slow      8     0.11                    0.38                    0.175                   32.7
+slow      8     0.11                    0.38                    0.174                   32.7
 fast      25    0.32                    1.20                    0.595                   54.2
 slow_hot  5     0.17                    0.57                    0.306                   86.7
 ========  ====  ======================  ======================  ======================  =========

@@ -99,22 +99,22 @@ settle`` on the extracted core and amplifiers and then writes the tables
 below from the run's values with doc/records.py. The crossing configuration
 sets no limit on its rows, so a crossing that misses is recorded and the
 run goes on, while a bench that gives no value stops the target. The trim
-bench checks the live state of every operating point it takes. With two
-runs at a time (``make crossings JOBS=2``) the target took 7 min 28 s.
+bench checks the live state of every operating point it takes. With eight
+runs at a time (``make crossings JOBS=8``) the target took 2 min 25 s after
+the clean-clone CI run of the third revision, on its clone.
 
 .. include:: crossings_table.rst
 
-The tables hold the run on the third revision's operating point, with the
-g-to-VDD capacitor and the 0.3 uA error-amplifier tail but before the
-0.6 pF capacitors from X and Z to VSS were added (commit "Supply-ripple bench
-at 2.4 GHz and its record outside CI"). Those capacitors cost the core loop
-about 6 degrees of margin at fast, -20 C on the sign-off corners, so the
-core-loop margins of the table read that much high. Every crossing now meets
-every limit: the rejection at 10 kHz is 41.1 dB or more, the line regulation
-0.53 %/V or less and MP1 keeps 322 mV or more. ff with wcs resistors trims to
-code 28 on nominal devices, three codes from the top, which the sign-off's
-trim-range rows do not see, because they hold each process with its own
-passives.
+The tables hold that run, on the third revision as built (0.9 pF from g to
+VDD, 0.6 pF from X and from Z to VSS, 0.3 uA error-amplifier tail). Every
+crossing meets every limit: the rejection at 10 kHz is 41.1 dB or more, the
+line regulation 0.53 %/V or less, MP1 keeps 322 mV or more and the core-loop
+gain at 10 kHz is 38.4 dB or more. The closest margins are the core loop's
+phase margin at ff with wcs resistors, 1.1 V, -20 C (51.3 degrees against
+50) and that crossing's trim code, 28, three codes from the top, which the
+sign-off's trim-range rows do not see, because they hold each process with
+its own passives. ff with wcs resistors also has the largest TC, 125 ppm/C
+against 200.
 
 In ``make crossings`` on the netlist of revision 2, every block works at
 every crossing and each start fires the injector once. The TC stays within
@@ -194,13 +194,13 @@ as the table says, and 25 and 29 wait for the power-down pin.
 ==  ================================================  ========  ==============================================  ===========================================
 19  ss, 1.1 V, 85 C with bcs passives: V(A) leaves    high      Closed. The operating point was planned anew    psrr_10k, line_regulation and
     MP1 224 mV and the bias amplifier's pair near               on the divider's network, then on transistors:  core_loop_gain_10k at slow_hot and both
-    triode, PSRR 27.0 dB                                        RS 199 kOhm, RP 302 kOhm (V_P 475 mV at tt, 27  ends, met; own rows headroom_mp1 (301.5
-                                                                C), arms 183 and 326 kOhm, R1 4.7 MOhm (design  mV), headroom_mnc (156.6 mV) and
-                                                                notes, head room at the low rail)               core_loop_gain_10k_samples (37.2 dB), 40
+    triode, PSRR 27.0 dB                                        RS 199 kOhm, RP 302 kOhm (V_P 475 mV at tt, 27  ends, met; own rows headroom_mp1 (303.1
+                                                                C), arms 183 and 326 kOhm, R1 4.7 MOhm (design  mV), headroom_mnc (157.1 mV) and
+                                                                notes, head room at the low rail)               core_loop_gain_10k_samples (37.0 dB), 40
                                                                                                                 samples at every corner, 1.1 V, -20 and 85
                                                                                                                 C
 20  The injector's release is never judged, and a     medium    The start-up bench prints V(h) and the          ``startup_release``: 40 samples at fast,
-    partly-on injector passes every row at 1.32 V,              injector's and the kick's currents at the end   1.32 V, -20 C, at most 0.017 nA against
+    partly-on injector passes every row at 1.32 V,              injector's and the kick's currents at the end   1.32 V, -20 C, at most 0.018 nA against
     -20 C                                                       of every start; released means at most 10 nA    10 nA; ``startup_ramps_release`` on every
                                                                 in each                                         ramp; planted fault
                                                                                                                 ``startup_pulldown_release``
@@ -216,15 +216,15 @@ as the table says, and 25 and 29 wait for the power-down pin.
                                                                 values.csv. A missing value, a missing sample
                                                                 or an unreadable line stops it.
 23  The PSRR and noise figures come from a solve      medium    The rejection comes from a transient with 5 mV  ``psrr`` at every corner, within 0.02 dB of
-    other than the one whose live state is checked              of 10 kHz supply ripple, checked live at every  the ac figures; ``noise`` 80.0 uVrms as
-                                                                sample, and the ac curve must meet it within    before. With the start-up cell left out and
+    other than the one whose live state is checked              of 10 kHz supply ripple, checked live at every  the ac figures; ``noise`` 86.8 uVrms in
+                                                                sample, and the ac curve must meet it within    CI run. With the start-up cell left out and
                                                                 0.5 dB. The noise bench checks the noise        a dead guess (slow, 1.1 V, -20 C) both
                                                                 analysis's own operating point on device        benches refuse the solve
                                                                 values read after it
 24  A lower V_P lowers S, and the top code reaches    high      Closed. The arms' parallel value was halved     Own rows trim_code_margin (at least two
     about 291 mV at ff against 297 mV                           and R1 raised, so the arms and the fixed leg    codes from either end) and trim_top_code
                                                                 are 4.2% of R1; V_C was left as it was          (at least 303 mV) on 40 samples at every
-                                                                                                                corner, met with four codes and 312.2 mV
+                                                                                                                corner, met with three codes and 309.2 mV
 25  With en low, o1 floats and the error              medium    Open. An NMOS from o1 to VSS gated by enb       Off-current row, with the power-down pin
     amplifier's second stage sinks current from g
 26  slow_hot and the new start-up rows take a whole   medium    Each landing records its CI time in the         CI time in the README; the wake-up inside

@@ -8,12 +8,12 @@ hold each group's simulated share to a budget:
 =============================  ===============================================  ==========  =================
 Group                          Devices                                          Budget      Simulated (tt)
 =============================  ===============================================  ==========  =================
-NMOS pair and PMOS mirror      M1, M2 (eight composite units), every PMOS       2.5 mV      1.89 mV
+NMOS pair and PMOS mirror      M1, M2 (eight composite units), every PMOS       2.5 mV      2.07 mV
                                gated by g (MP1, MPt, MP4)
-Amplifier offsets              every MOS of error_amp and bias_ota              2.0 mV      1.40 mV
-Resistor ratios                every rppd (RS1, RS2, RB, RP, divider, RZ, RC)   1.0 mV      0.27 mV
-The rest                       start-up, bias leg, MNc, trim switches, dummies  0.1 mV      0.009 mV
-All devices                                                                     4.0 mV      2.64 mV
+Amplifier offsets              every MOS of error_amp and bias_ota              2.0 mV      1.46 mV
+Resistor ratios                every rppd (RS1, RS2, RB, RP, divider, RZ, RC)   1.0 mV      0.31 mV
+The rest                       start-up, bias leg, MNc, trim switches, dummies  0.1 mV      0.008 mV
+All devices                                                                     4.0 mV      2.84 mV
 =============================  ===============================================  ==========  =================
 
 The shares come from the budget bench in ``signoff run
@@ -25,14 +25,14 @@ without mismatch. The kit draws its mismatch only for devices with
 mm_ok = 1, so the group runs do not see the same random values as the run
 with every device drawn. Each share is therefore the sigma of that group's
 own mismatch, not a split of one draw (the four shares add in quadrature to
-2.78 mV against the 2.64 mV of the all-device run).
+2.56 mV against the 2.84 mV of the all-device run).
 
 Devices are grouped by cell, device model and gate net, because instance
 names do not survive the composite subcircuit or the flat extraction. An
 NMOS gated by X or Y and a PMOS gated by g in the core belong to the pair,
 as does every device inside pair_unit. The bench prints each group's device
-count (on the extracted netlist 232 in the pair, 32 in the amplifiers, 76
-resistor segments and 84 in the rest, most of them dummy fingers), and it
+count (on the extracted netlist 232 in the pair, 32 in the amplifiers, 72
+resistor segments and 85 in the rest, most of them dummy fingers), and it
 fails when a group is empty or the rest moves VREF by more than 0.1 mV.
 
 Gains
@@ -41,7 +41,8 @@ Gains
 We measured each device's gain to VREF with a 1 mV DC source in series with
 its gate (tt, 1.2 V, 27 C, code 18, schematic, one operating point with the
 source at 0 and one at 1 mV). A positive source lowers the device's
-threshold magnitude by 1 mV.
+threshold magnitude by 1 mV. These gains were measured on the second
+revision's sizes and have not been measured again on the third.
 
 ======================================  ==========================  ==============
 Device                                  dVREF / dVos                Vgs sigma
@@ -57,31 +58,35 @@ The composite units' sigma is the one measured on our own netlist (see the
 design notes), and the PMOS and input-pair figures follow from the kit's
 area law. M1 still dominates: 0.73 mV times 2.64 is 1.93 mV, and the eight
 M2 units, the two MPt units and the four MP1 units add 0.54, 0.46 and
-0.32 mV in quadrature, for 2.08 mV against the 1.89 mV simulated. Before the
+0.32 mV in quadrature, for 2.08 mV against the 1.89 mV that the second
+revision's sign-off run gave (2.07 mV on the third). Before the
 composite, M1 alone was a 4 um / 0.3 um device with 3.56 mV of threshold
 sigma, and the pair share was 11.49 mV.
 
 The error amplifier's input pair grew from 8 um / 5 um to 16 um / 5 um. Its
 own offset bench (the error_amp configuration, extracted, 40 samples at tt)
-gives an input-offset sigma of 0.63 mV against 0.78 mV before, and the
-amplifier share is 1.40 mV (1.73 mV on the schematic with the smaller pair). The bias amplifier only sets the
-Vsd of MPt, so its offset hardly reaches the output.
+gave an input-offset sigma of 0.63 mV against 0.78 mV before, and the
+amplifier share was 1.40 mV (1.73 mV on the schematic with the smaller
+pair). With the tail at 0.3 uA in the third revision the offset sigma is
+0.66 mV and the amplifier share 1.46 mV (clean-clone CI run). The bias
+amplifier only sets the Vsd of MPt, so its offset hardly reaches the output.
 
 Spread at the corners
 ---------------------
 
 From the same sign-off run, at 1.1 V and 27 C with 40 samples a corner:
 
-=======  =====================  ==============================  =========================
-Corner   Untrimmed sigma/mean   Trimmed VREF range              Trim codes
-=======  =====================  ==============================  =========================
-tt       0.89%                  298.45 to 301.36 mV             16 to 20
-slow     0.83%                  298.53 to 301.09 mV             7 to 12
-fast     0.96%                  298.37 to 301.39 mV             25 to 29
-=======  =====================  ==============================  =========================
+========  =====================  ==============================  =========================
+Corner    Untrimmed sigma/mean   Trimmed VREF range              Trim codes
+========  =====================  ==============================  =========================
+tt        0.95%                  298.52 to 301.34 mV             14 to 19
+slow      0.93%                  298.73 to 301.14 mV             5 to 11
+fast      1.00%                  298.56 to 301.34 mV             23 to 28
+slow_hot  0.92%                  298.74 to 301.06 mV             3 to 8
+========  =====================  ==============================  =========================
 
-Every one of the 120 trimmed samples lies within 297 to 303 mV, and 3 sigma
-/ mean is at most 2.9% against the 4% allowed.
+Every one of the 160 trimmed samples lies within 297 to 303 mV, and 3 sigma
+/ mean is at most 3.0% against the 4% allowed.
 
 Yield beyond 40 samples
 -----------------------
@@ -154,57 +159,62 @@ again.
 
 The tables below hold the last run of the target, and their first lines
 give its sample counts. That run was shortened to fit beside the other work
-of the third revision's landing: ``make yield JOBS=5 YIELD_SAMPLES=100
-RANGE_SAMPLES=10 START_SAMPLES=40 RAMP_SAMPLES=10`` (about 30 minutes with
-other jobs on the machine). It is therefore no record of 300 parts: 100 parts
-a corner at 27 C, 10 at each rail and temperature end, and 40 starts and 10
-ramps at each end of slow_hot. The full counts remain the target's defaults
-and have not been run on this operating point. It ran on the sizes of the
-third revision before the 0.6 pF capacitors from X and Z to VSS were added
-(commit "Supply-ripple bench at 2.4 GHz and its record outside CI"). Those
-capacitors change no operating point, so the trimmed outputs, codes and
-settled errors stand; the start-up transients themselves are not the same.
+of the third revision's landing: ``make yield JOBS=8 YIELD_SAMPLES=100
+RANGE_SAMPLES=10 START_SAMPLES=40 RAMP_SAMPLES=10``, on the clone of the
+clean-clone CI run of the third revision as built, after that run (24 min
+37 s on 8 cores). It is therefore no record of 300 parts: 100 parts a corner
+at 27 C, 10 at each rail and temperature end, and 40 starts and 10 ramps at
+each end of slow_hot. The full counts remain the target's defaults and have
+not been run on this operating point.
 
 .. include:: yield_table.rst
 
 In this run every part at every corner, rail and temperature end stays within
-1% of its own trim (worst -2.47 mV, slow_hot, 1.1 V, -20 C, sample 6). One
-part leaves 297 to 303 mV: fast, 1.1 V, 85 C, at 296.95 mV. In the timing
+1% of its own trim (worst -2.44 mV, slow_hot, 1.1 V, -20 C, sample 6). One
+part leaves 297 to 303 mV: fast, 1.1 V, 85 C, at 296.98 mV. In the timing
 runs on the second revision's sizes two parts had already left a window at
 1.1 V and 85 C (tt, sample 3, at 296.91 mV, and slow_hot, sample 9, moved by
--3.03 mV from its trim).
+-3.03 mV from its trim). Every start and every 10 ms ramp settles.
 
 Prediction from the model
 -------------------------
 
-``make sweep`` fits the Verilog-A model at the three corners (the model bench
+``make sweep`` fits the Verilog-A model at the four corners (the model bench
 of the sign-off configuration, extracted core and amplifiers), writes VREF
 at all 32 codes from -20 to 85 C in steps of 5 C into build/sweep/, and
 predicts the trimmed spread from the shares above. It takes the three
-shares of the last sign-off run (1.89, 1.40 and 0.27 mV, 2.37 mV in
-quadrature, 0.79% of 300 mV), scales the model's output at every code by
+shares of the last sign-off run (2.07, 1.46 and 0.31 mV, 2.56 mV in
+quadrature, 0.85% of 300 mV), scales the model's output at every code by
 1 + delta for 100,000 parts with delta drawn from that sigma (seed 1),
 trims each at 27 C to the nearest code, and follows it over temperature at
 that code. Mismatch thus moves every code and temperature alike, and the
 trim is taken at each corner's own supply, because the model holds the
-supply of its fit. Its last run gave:
+supply of its fit. Its last run, after the clean-clone CI run of the third
+revision, gave:
 
-=======  =================  ==========  ===================  =================  ==============  ======
-Corner   VREF at 27 C,      Box TC,     Trimmed at 27 C      Outside 297 to     Worst part,     Codes
-         code 0 to 31 (mV)  any code                         303 mV             -20 to 85 C
-=======  =================  ==========  ===================  =================  ==============  ======
-tt       256.10 to 343.04   21.8 to     298.48 to 301.54 mV  0 of 100,000       0.74% off       14 to
-                            23.4 ppm/C                                                          21
-slow     276.56 to 369.94   41.8 to     298.55 to 301.45 mV  0 of 100,000       0.95% off       6 to 13
-                            45.3 ppm/C
-fast     234.84 to 314.53   39.6 to     298.38 to 301.62 mV  0 of 100,000       0.96% off       23 to
-                            40.7 ppm/C                                                          30
-=======  =================  ==========  ===================  =================  ==============  ======
+========  =================  ==========  ===================  ==============  ===============  ========
+Corner    VREF at 27 C,      Box TC,     Trimmed at 27 C      Outside 297 to  Worst part,      Codes
+          code 0 to 31 (mV)  any code                         303 mV          -20 to 85 C
+========  =================  ==========  ===================  ==============  ===============  ========
+tt        261.06 to 347.02   23.5 to     298.52 to 301.48 mV  0 of 100,000    0.75% off        12 to 20
+                             24.8 ppm/C
+slow      281.77 to 374.11   31.8 to     298.60 to 301.40 mV  0 of 100,000    0.79% off        3 to 12
+                             36.1 ppm/C
+fast      239.41 to 318.16   53.8 to     298.45 to 301.56 mV  0 of 100,000    1.09% off;       22 to 29
+                             54.8 ppm/C                                       6,516 beyond 1%
+slow_hot  287.22 to 381.07   86.4 to     298.57 to 301.43 mV  0 of 100,000    1.11% off;       1 to 10
+                             91.7 ppm/C                                       5,138 beyond 1%
+========  =================  ==========  ===================  ==============  ===============  ========
 
-The predicted codes agree with those of the 300-sample yield run on the
-netlist of revision 2 (codes 16 to 20, 7 to 12 and 24 to 29 at tt, slow and
-fast), and the prediction shows that the box TC hardly depends on the code,
-as the zero-TC condition on R2C/R2P alone promises. It leaves out how
-mismatch changes the TC of each part, so the margin over temperature (down to
-0.04% at fast) is no yield figure: the dead-rail start row
-holds every sample to 3% at both temperature ends.
+The prediction shows that the box TC hardly depends on the code, as the
+zero-TC condition on R2C/R2P alone promises. The box TC is largest at fast
+and slow_hot (54 and 87 ppm/C against the 200 ppm/C row; 40 ppm/C at fast
+on the second revision), so over temperature about 6.5% and 5.1% of the predicted
+parts there leave 1% of 300 mV, counting the trim's rounding; at tt and slow
+none do. The specification's 1% holds at 27 C, which is what the datasheet
+claims. The prediction's codes reach code 1 at slow_hot and 29 at fast in
+100,000 parts, against the three codes to either end that the 40 samples of
+the sign-off run keep (own row trim_code_margin). It leaves out how
+mismatch changes the TC of each part, so its figures over temperature are
+no yield figures: the yield record above and the dead-rail start row count
+the samples themselves.

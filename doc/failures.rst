@@ -282,9 +282,11 @@ and neither it nor a longer nulling resistor fits the amplifier's area.
 Shrinking the second-stage device to 1 um / 8 um, to cut the capacitance at
 o1, made it worse (7 degrees): that capacitance was part of the pole
 splitting. The fix lowers the first stage's gm instead: the tail went from
-0.5 to 0.3 uA, and the capacitor from 1 to 0.9 pF. The margin is now 62.5
+0.5 to 0.3 uA, and the capacitor from 1 to 0.9 pF. The margin was then 62.5
 degrees or more and the gain at 10 kHz 38.4 dB or more on the extracted
-cells, and the supply current fell by 0.26 uA.
+cells, and the supply current fell by 0.26 uA. With the capacitors from X
+and Z to VSS that came after, the clean-clone CI run of the third revision
+gives 55.5 degrees or more (fast, 1.32 V, -20 C).
 
 The model settled in a second equilibrium under the R2P fault
 -------------------------------------------------------------

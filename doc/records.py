@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from satref.bench import DESIGN_CODE
+
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
@@ -463,8 +465,8 @@ def yield_text(runs, config, samples, range_samples, start_samples, ramp_samples
                   "is the larger of the injector and kick currents at the end of the starts."),
         rst_table([heading.format(START_WINDOW_PCT) for heading in starts], started),
 
-        paragraph(f"The 10 ms supply ramp runs at code 18, and its settled error against the part's own "
-                  f"operating point is counted within {RAMP_WINDOW_PCT:g}%."),
+        paragraph(f"The 10 ms supply ramp runs at the design code {DESIGN_CODE}, and its settled error "
+                  f"against the part's own operating point is counted within {RAMP_WINDOW_PCT:g}%."),
         rst_table([heading.format(RAMP_WINDOW_PCT) for heading in starts], ramped),
     ]
     return "\n\n".join(parts) + "\n"

@@ -12,7 +12,7 @@ import klayout.lay as lay
 ROOT = os.getcwd()
 DEFAULT_CELLS = ["core", "bias_ota", "error_amp"]
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-WIDTH = 800
+SIDE = 800  # pixels on the longer side of the cell
 LIMIT = 150_000
 
 
@@ -30,8 +30,8 @@ def picture(name):
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    height = max(1, round(WIDTH * box.height() / box.width()))
-    view.save_image(target, WIDTH, height)
+    scale = SIDE / max(box.width(), box.height())
+    view.save_image(target, max(1, round(box.width() * scale)), max(1, round(box.height() * scale)))
     size = os.path.getsize(target)
     if size > LIMIT:
         raise RuntimeError(f"{target} is {size} bytes, above {LIMIT}")

@@ -46,87 +46,87 @@ at 1.2 V and 27 C and picks the code nearest to 300 mV.
 
 ## Results
 
-The table below is from the clean-clone CI run on commit a75f0bb, the
-second revision's operating point. The third revision (RS 199 kOhm, RP
-302 kOhm, arms 183 and 326 kOhm, R1 4.7 MOhm, design code 16, capacitors
-from g to VDD and from X and Z to VSS, error-amplifier tail 0.3 uA) has not
-yet finished a clean-clone CI run, so its figures are not in this table.
-Its rows as run by ``signoff sim`` on the extracted core and amplifiers are
-in doc/design.rst (head room, trim, loops) and doc/design_review.rst
-(findings 19 to 30, crossings, 2.4 GHz ripple). In those runs every locked
-row and every own row is met at the four corners, the slow_hot rows of the
-table below included, and only the noise stretch row is missed.
-
 Every figure below comes from `signoff run signoff/satref.toml` of the last
 clean-clone CI run (its build/signoff/satref/spec/table.md and values.csv),
-with the core, bias_ota and error_amp simulated from their extracted layouts
-(capacitance only) and ptat_mirror, divider and startup from their schematics
-with estimated wire loads. The sign-off table writes "on the schematic" on
-every row because three leaves have no layout; the run's own note names
-them. Corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.1 V, -20 C),
-fast (ff, bcs passives, 1.32 V, 85 C) and slow_hot (ss, bcs passives, 1.1 V,
-85 C). Rows with mismatch use 40 fixed-seed samples at each corner.
+on the third revision's operating point, with the core, bias_ota and
+error_amp simulated from their extracted layouts (capacitance only) and
+ptat_mirror, divider and startup from their schematics with estimated wire
+loads. The sign-off table writes "on the schematic" on every row because
+three leaves have no layout; the run's own note names them. Corners are tt
+(1.2 V, 27 C), slow (ss, wcs passives, 1.1 V, -20 C), fast (ff, bcs
+passives, 1.32 V, 85 C) and slow_hot (ss, bcs passives, 1.1 V, 85 C). Rows
+with mismatch use 40 fixed-seed samples at each corner.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| trimmed VREF at typical | 297 to 303 mV | 300.34 mV | tt | extracted | met |
-| trimmed VREF at every corner | 293.5 to 306.5 mV | 297.49 mV | slow_hot | extracted | met |
-| trimmed VREF, mismatch, 1.1 V, 27 C | 297 to 303 mV | 298.37 mV (160 of 160 inside) | fast, sample 7 | extracted | met |
-| untrimmed sigma/mean, 1.1 V, 27 C | at most 1.33% | 0.96% | fast | extracted | met |
-| dead-rail start, error at -20 and 85 C, 1.1 V | at most 3% | 1.34% (320 of 320 inside) | slow_hot, 85 C, sample 32 | extracted | met |
-| TC after trim, -20 to 85 C | at most 200 ppm/C | 45.5 ppm/C | slow | extracted | met |
-| line regulation, 1.1 to 1.32 V, -20 and 85 C | at most 2 %/V | 3.43 %/V (1.81 %/V elsewhere) | slow_hot, 85 C | extracted | missed, pending |
-| PSRR at 10 kHz, 1.1 V, 2 pF, -20 and 85 C | at least 30 dB | 27.0 dB (31.1 dB elsewhere) | slow_hot, 85 C | extracted | missed, pending |
-| PSRR at 10 kHz (stretch) | at least 40 dB | 27.0 dB | slow_hot, 85 C | extracted | missed |
-| supply current, tt | at most 10 uA | 8.84 uA | tt | extracted | met |
-| settling after a 10 us ramp | at most 100 us | 19.2 us | slow | extracted | met |
-| phase margin, core loop, 1.1 and 1.32 V, -20 and 85 C | at least 50 deg | 83.4 deg | fast, 1.1 V, -20 C | extracted | met |
-| phase margin, mirror loop, 1.1 and 1.32 V, -20 and 85 C | at least 50 deg | 64.3 deg | slow_hot, 1.32 V, -20 C | extracted | met |
-| pair and mirror share of sigma | at most 2.5 mV | 1.89 mV | tt | extracted | met |
-| amplifier share of sigma | at most 2.0 mV | 1.40 mV | tt | extracted | met |
-| resistor share of sigma | at most 1.0 mV | 0.27 mV | tt | extracted | met |
-| integrated noise, 10 Hz to 100 kHz (stretch) | at most 60 uV | 80.0 uV | tt | extracted | missed |
-| model against transistors, -20 to 85 C, trim code | at most 2 mV | 0.257 mV | fast | model and extracted | met |
-| own row: largest trim step at the trim point | at most 1.2% | 1.08% | fast | extracted | met |
-| own row: core-loop gain at 10 kHz | at least 36 dB | 35.1 dB (42.6 dB elsewhere) | slow_hot | extracted | missed, pending |
-| own row: TC of the model after trim | at most 200 ppm/C | 43.9 ppm/C | slow | model | met |
-| own row: settled error after supply ramps of 0.1 to 10 ms, 1.1 and 1.32 V, -20 and 85 C | at most 1% | 0.0016% (16 of 16 settled) | fast, 1.1 V, -20 C | extracted | met |
-| own row: injector and kick current at the end of every ramp | at most 10 nA | 0.89 nA | fast, 1.32 V, 85 C | extracted | met |
-| own row: injector and kick current after the starts, 40 samples, 1.32 V, -20 C | at most 10 nA | 0.017 nA | fast, sample 13 | extracted | met |
+| trimmed VREF at typical | 297 to 303 mV | 299.49 mV | tt | extracted | met |
+| trimmed VREF at every corner | 293.5 to 306.5 mV | 298.05 mV | fast | extracted | met |
+| trimmed VREF, mismatch, 1.1 V, 27 C | 297 to 303 mV | 298.52 mV (160 of 160 inside) | tt, sample 14 | extracted | met |
+| untrimmed sigma/mean, 1.1 V, 27 C | at most 1.33% | 1.00% | fast | extracted | met |
+| dead-rail start, error at -20 and 85 C, 1.1 V | at most 3% | 0.85% (320 of 320 inside) | slow_hot, -20 C, sample 32 | extracted | met |
+| TC after trim, -20 to 85 C | at most 200 ppm/C | 95.3 ppm/C | slow_hot | extracted | met |
+| line regulation, 1.1 to 1.32 V, -20 and 85 C | at most 2 %/V | 0.53 %/V | fast, 85 C | extracted | met |
+| PSRR at 10 kHz, 1.1 V, 2 pF, -20 and 85 C | at least 30 dB | 41.08 dB | slow, -20 C | extracted | met |
+| PSRR at 10 kHz (stretch) | at least 40 dB | 41.08 dB | slow, -20 C | extracted | met |
+| supply current, tt | at most 10 uA | 8.80 uA | tt | extracted | met |
+| settling after a 10 us ramp | at most 100 us | 24.3 us | slow | extracted | met |
+| phase margin, core loop, 1.1 and 1.32 V, -20 and 85 C | at least 50 deg | 55.5 deg | fast, 1.32 V, -20 C | extracted | met |
+| phase margin, mirror loop, 1.1 and 1.32 V, -20 and 85 C | at least 50 deg | 52.9 deg | slow_hot, 1.32 V, -20 C | extracted | met |
+| pair and mirror share of sigma | at most 2.5 mV | 2.07 mV | tt | extracted | met |
+| amplifier share of sigma | at most 2.0 mV | 1.46 mV | tt | extracted | met |
+| resistor share of sigma | at most 1.0 mV | 0.31 mV | tt | extracted | met |
+| integrated noise, 10 Hz to 100 kHz (stretch) | at most 60 uV | 86.8 uV | tt | extracted | missed, pending |
+| model against transistors, -20 to 85 C, trim code | at most 2 mV | 0.595 mV | fast | model and extracted | met |
+| own row: largest trim step at the trim point | at most 1.2% | 1.01% | fast | extracted | met |
+| own row: core-loop gain at 10 kHz | at least 36 dB | 38.4 dB | slow | extracted | met |
+| own row: MP1's Vsd, 1.1 V, -20 and 85 C, 40 samples | at least 300 mV | 303.1 mV | slow_hot, 85 C, sample 36 | extracted | met |
+| own row: MNc's Vds, 1.1 V, -20 and 85 C, 40 samples | at least 150 mV | 157.1 mV | fast, 85 C, sample 13 | extracted | met |
+| own row: core-loop gain at 10 kHz, 1.1 V, -20 and 85 C, 40 samples | at least 36 dB | 37.0 dB | slow, -20 C, sample 10 | extracted | met |
+| own row: codes between the trim code and the nearer end, 27 C, 40 samples | at least 2 | 3 | fast, sample 16 | extracted | met |
+| own row: output at the top code, 1.2 V, 27 C, 40 samples | at least 303 mV | 309.2 mV | fast, sample 20 | extracted | met |
+| own row: TC of the model after trim | at most 200 ppm/C | 86.7 ppm/C | slow_hot | model | met |
+| own row: settled error after supply ramps of 0.1 to 10 ms, 1.1 and 1.32 V, -20 and 85 C | at most 1% | 0.0036% (16 of 16 settled) | slow_hot, 1.1 V, 85 C | extracted | met |
+| own row: injector and kick current at the end of every ramp | at most 10 nA | 0.88 nA | fast, 1.32 V, 85 C | extracted | met |
+| own row: injector and kick current after the starts, 40 samples, 1.32 V, -20 C | at most 10 nA | 0.018 nA | fast, sample 26 | extracted | met |
+
+Our own row on 2.4 GHz supply ripple does not fit in CI (about 20 minutes a
+corner on one thread), so `make ripple` runs it outside CI: with 20 mV of
+2.4 GHz ripple on the supply the mean VREF moves by -0.179 mV at tt,
+-0.225 mV at slow, -0.154 mV at fast and -0.199 mV at slow_hot against
+0.3 mV, on the extracted cells with nominal devices (its record, with the
+command, is the section on supply ripple at 2.4 GHz in doc/design_review.rst).
 
 "Extracted" means the run simulated the extracted core, bias_ota and error_amp
 with the schematics of the other three leaves. The specification states the
 supply current on the schematic: with every block from its schematic the same
-bench gives 8.85 uA at tt (`signoff sim signoff/satref.toml current --corner
-tt --schematic`).
+bench gives 8.82 uA at tt (`signoff sim signoff/satref.toml current --corner
+tt --schematic --samples 0`).
 
 "Model and extracted" compares the Verilog-A model, fitted in the same run
 from block simulations of the extracted netlists, with the whole reference
 on those netlists (see the behavioural model in doc/design.rst).
 
-The run ends SIGNOFF OPEN. Every row met at the three earlier corners is
-still met there, and three rows fail only at slow_hot, 1.1 V, 85 C, where
-the heads run short of Vsd: the PSRR row (with its three recorded attempts in the
-crossings of doc/design_review.rst, best 28.6 dB), line regulation and our
-own core-loop gain row. They stand in signoff/pending with their figures,
-beside the two stretch rows, until the operating point is planned anew for
-that corner.
+The run ends SIGNOFF OPEN: every row of the specification and every own row
+is met at the four corners, and two items stand in signoff/pending with
+their figures, the noise stretch row and one planted fault that is not
+caught (below).
 
 Three planted circuit faults run in this configuration. R2P drawn at RP's
 width of 1 um fails the model's TC row, because the model takes its divider
-from the same netlist and follows the slip (584 to 675 ppm/C). A one-device
+from the same netlist and follows the slip (472 to 550 ppm/C). A one-device
 start-up sense pull-down keeps the injector on and is caught by the release
-row (3257 to 3736 nA against 10 nA). The same patch aimed at the PSRR row
-cannot be caught while that row fails at slow_hot without it, and it is
-listed in signoff/pending.
+row (3213 to 3648 nA against 10 nA). The same patch aimed at the PSRR row is
+not caught: it leaves the core loop open at -20 C, where the PSRR bench
+refuses the solve as not live and gives no value rather than a failing one,
+and at 85 C the rejection is as without it. It is listed in signoff/pending.
 
 The drawn cells each have a configuration of kind analog, and each of those
 runs ends SIGNOFF PASS with zero DRC errors and an LVS match:
 
 | Cell | Area | Limit | Extracted MOS | Own row of the block |
 |---|---|---|---|---|
-| core | 6751 um2 | 10000 um2 | 301 | MP1 Vsd at 1.1 V, 85 C, 40 samples: at least 235 mV (limit 200 mV) |
-| error_amp | 2378 um2 | 2500 um2 | 17 | input offset sigma 0.63 mV (limit 0.7 mV), DC gain 79.3 dB (limit 60 dB) |
+| core | 8076 um2 | 10000 um2 | 301 | MP1 Vsd at 1.1 V, 85 C, 40 samples: at least 328 mV (limit 300 mV) |
+| error_amp | 2378 um2 | 2500 um2 | 17 | input offset sigma 0.66 mV (limit 0.7 mV), DC gain at least 78.7 dB (limit 60 dB) |
 | bias_ota | 1746 um2 | 2500 um2 | 15 | systematic offset at 0.85 V inputs, 1.1 V: 4.8 mV (limit 6 mV) |
 
 The core's configuration also carries the planted layout fault (one pair
