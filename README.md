@@ -136,8 +136,9 @@ and finds no violation; the farthest N+ point from a substrate tie is
 13.5 um (error_amp).
 
 On a fresh clone with an empty HOME, `.ci/run` ran its test command in
-2006 s (33 min 26 s) on 8 cores, nearly all of it the `signoff run` of satref
-(26 min for its rows and 7 min for its planted faults).
+3258 s (54 min 18 s) on 8 cores (commit fdcb79d), nearly all of it the
+`signoff run` of satref (37 min for its rows and 15 min for its planted
+faults). That leaves under 6 minutes of the 60-minute budget.
 
 ![VREF over temperature](doc/vref_temperature.png)
 ![Untrimmed spread](doc/vref_untrimmed.png)
