@@ -1,11 +1,8 @@
 """Loop gain, crossover and phase margin of the core and mirror loops."""
 
-import os
-from pathlib import Path
-
 import numpy as np
 
-from satref import loopgain, waveform
+from satref import bench, loopgain, waveform
 
 # the deck's sweep, 1 Hz to 1 GHz at 20 points per decade
 POINTS = 181
@@ -58,9 +55,7 @@ def loop_figures(folder, name, voltages, currents):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise RuntimeError("SIGNOFF_DIR is unset; run this through signoff after benches/loops.sp")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = bench.post_folder("benches/loops.sp")
     figures = {}
     for name, voltages, currents in LOOPS:
         figures.update(loop_figures(folder, name, voltages, currents))

@@ -1,11 +1,10 @@
 """Supply rejection at 10 kHz from the ripple record of benches/psrr.sp."""
 
-import os
 from pathlib import Path
 
 import numpy as np
 
-from satref import waveform
+from satref import bench, waveform
 
 RIPPLE_HZ = 1e4
 SETTLE_PERIODS = 1
@@ -89,9 +88,7 @@ def figures(folder):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise RuntimeError("SIGNOFF_DIR is unset; run this through signoff after benches/psrr.sp")
-    for name, value in figures(os.environ["SIGNOFF_DIR"]).items():
+    for name, value in figures(bench.post_folder("benches/psrr.sp")).items():
         print(f"{name} = {value:.3f}")
 
 

@@ -1,6 +1,5 @@
 """Mean VREF shift under 2.4 GHz supply ripple, from the record of benches/rf_ripple.sp."""
 
-import os
 from pathlib import Path
 
 from satref import bench, waveform
@@ -74,9 +73,7 @@ def figures(folder):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise RuntimeError("SIGNOFF_DIR is unset; run this through signoff after benches/rf_ripple.sp")
-    for name, value in figures(os.environ["SIGNOFF_DIR"]).items():
+    for name, value in figures(bench.post_folder("benches/rf_ripple.sp")).items():
         print(f"{name} = {value:.4f}")
 
 

@@ -1,17 +1,12 @@
 """Settling time of VREF within 1% of its final value after the supply ramp."""
 
-import os
-from pathlib import Path
-
-from satref import ngspice, waveform
+from satref import bench, ngspice, waveform
 
 BAND = 0.01
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise RuntimeError("SIGNOFF_DIR is unset; run this through signoff after benches/settle.sp")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = bench.post_folder("benches/settle.sp")
     final = ngspice.read_figures((folder / "run.log").read_text(), ["vfinal"])["vfinal"]
     record = waveform.read_table(folder / "settle.txt", ["time", "v(vref)"])
     settle = waveform.settling_time(record["time"], record["v(vref)"], BAND, final=final)

@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from satref.bench import DESIGN_CODE
+from satref.bench import CODES, DESIGN_CODE
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -197,8 +197,8 @@ def code_range(codes):
     if not codes:
         raise RecordError("no trim codes")
     for code in codes:
-        if code != int(code) or not 0 <= code <= 31:
-            raise RecordError(f"trim code {code:g} is not a whole number from 0 to 31")
+        if code != int(code) or not 0 <= code < CODES:
+            raise RecordError(f"trim code {code:g} is not a whole number from 0 to {CODES - 1}")
     return int(min(codes)), int(max(codes))
 
 

@@ -59,6 +59,14 @@ class Run:
                    temp=float(os.environ["SIGNOFF_TEMP"]), corner=os.environ["SIGNOFF_CORNER"])
 
 
+def post_folder(deck):
+    """Run folder of a post script, which the sign-off command runs after deck."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RuntimeError(f"SIGNOFF_DIR is unset; run this through signoff after {deck}")
+    return Path(folder)
+
+
 def code_bits(code):
     if not 0 <= code < CODES:
         raise ValueError(f"trim code {code} is outside 0 to {CODES - 1}")
@@ -154,11 +162,14 @@ class LiveProbes:
     head: netlist.Device
     supplied: list
 
+    def names(self):
+        """ngspice names of each probe's value."""
+        values = [f"@{self.plus.path}[vgs]", f"@{self.minus.path}[vgs]", f"@{self.head.path}[vgs]"]
+        return values + [f"@{device.path}[ids]" for device in self.supplied]
+
     def lines(self):
         """ngspice lines that print each probe's value."""
-        values = [f"@{self.plus.path}[vgs]", f"@{self.minus.path}[vgs]", f"@{self.head.path}[vgs]"]
-        values += [f"@{device.path}[ids]" for device in self.supplied]
-        return [f"print {value}" for value in values]
+        return [f"print {name}" for name in self.names()]
 
     def check(self, figures, name):
         """Raise CheckError unless the printed values are those of the live state.
@@ -177,9 +188,6 @@ class LiveProbes:
         print(f"# live state on this solve: V(Z) - V(X) {loop_error * 1e3:.3f} mV, VDD - V(g) {gate_drop:.4f} V, "
               f"supply {supply_current * 1e6:.3f} uA from {len(self.supplied)} devices")
         check_state(loop_error, gate_drop, supply_current, name)
-
-    def names(self):
-        return [line.split(" ", 1)[1] for line in self.lines()]
 
 
 def live_probes(text):
