@@ -138,7 +138,13 @@ and finds no violation; the farthest N+ point from a substrate tie is
 On a fresh clone with an empty HOME, `.ci/run` ran its test command in
 3258 s (54 min 18 s) on 8 cores (commit fdcb79d), nearly all of it the
 `signoff run` of satref (37 min for its rows and 15 min for its planted
-faults). That leaves under 6 minutes of the 60-minute budget.
+faults). That leaves under 6 minutes of the 60-minute budget. A repeat on
+commit 1279ee7, whose changes move no simulation (post scripts sharing one
+helper), passed too but ran 4173 s (69 min 33 s): every bench took about
+30% longer on the same machine (the start-up bench 2620 s against 1978 s),
+so on a slower host a whole run exceeds the budget. In both runs the planted
+release fault's 40 starts ran two at a time (their start times show it), so
+that fault alone took 15 to 18 minutes.
 
 ![VREF over temperature](doc/vref_temperature.png)
 ![Untrimmed spread](doc/vref_untrimmed.png)
