@@ -31,7 +31,7 @@ xcz vss z cap_cmim w=20u l=20u                   ; that the error amplifier's pa
 * current split
 xrs1 a x vss rppd w=1u l=780u                   ; 199 kOhm: A low enough for 300 mV on MP1 at 1.1 V, 85 C, high enough for MNc
 xrs2 a z vss rppd w=1u l=780u
-xrb z y vss rppd w=1u l=157u                    ; dVgs / RB sets 1.8 uA per branch
+xrb z y vss rppd w=1u l=157u                    ; dVgs / RB sets 1.96 uA per branch at tt, 27 C
 xrda vss vss vss rppd w=1u l=65u                ; segment array end dummies
 xrdb vss vss vss rppd w=1u l=78.5u
 

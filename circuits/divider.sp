@@ -13,7 +13,7 @@ xrt3 n3 n2 vss rppd w=0.5u l=832u
 xrt2 n2 n1 vss rppd w=0.5u l=416u
 xrt1 n1 n0 vss rppd w=0.5u l=208u
 xrt0 n0 out vss rppd w=0.5u l=104u
-xsw4 n4 trim4 n3 vss sg13_lv_nmos w=1u l=0.2u   ; W/L = 5 for Ron near 5% of the LSB, small area for gate leakage
+xsw4 n4 trim4 n3 vss sg13_lv_nmos w=1u l=0.2u   ; W/L = 5 for Ron near 3.4 kOhm at ss, -20 C, small area for gate leakage
 xsw3 n3 trim3 n2 vss sg13_lv_nmos w=1u l=0.2u
 xsw2 n2 trim2 n1 vss sg13_lv_nmos w=1u l=0.2u
 xsw1 n1 trim1 n0 vss sg13_lv_nmos w=1u l=0.2u

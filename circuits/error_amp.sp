@@ -16,5 +16,5 @@ xml out pb vdd vdd sg13_lv_pmos w=2u l=4u         ; 1 uA
 
 * Miller compensation with nulling resistor
 xrz o1 cz vss rppd w=0.5u l=480u                  ; 245 kOhm puts a left-half-plane zero near 3 MHz
-xcc cz out cap_cmim w=11.5u l=11.5u               ; 0.2 pF, crossover near 1.2 MHz
+xcc cz out cap_cmim w=11.5u l=11.5u               ; 0.2 pF, crossover 0.35 to 0.5 MHz
 .ends error_amp

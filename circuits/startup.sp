@@ -19,13 +19,10 @@ xmph h s vdd vdd sg13_lv_pmos w=0.5u l=1u
 xmnh h s vss vss sg13_lv_nmos w=0.5u l=1u
 
 * injector and bias kick
-* The kick biases the error amplifier before g falls, so its first stage
-* holds o1 against the Miller capacitor and the amplifier helps the start.
-* Without it o1 was driven below ground and the injector chattered for 8 us.
-* The pb diode mirrors the kick twice into the amplifier's load on g, so the
-* kick is a quarter of the injector and the injector always wins by half its
-* current. An equal kick held g up against the injector on a slow supply
-* ramp when cold.
+* The kick biases the error amplifier through pb before g falls, so its first
+* stage holds o1 against the Miller capacitor. It is a quarter of the injector,
+* because the pb diode mirrors it 2:1 into the amplifier's load on g and the
+* injector must still pull g down.
 xmi g h vss vss sg13_lv_nmos w=0.3u l=16u        ; 1 to 3 uA, g falls in about 1 us
 xmk pb h vss vss sg13_lv_nmos w=0.3u l=64u       ; a quarter of the injector
 

@@ -28,9 +28,10 @@ series leg RT reaches VREF, and a fixed R1 runs from VREF to ground:
 
 The zero-TC condition holds R2C/R2P only, so the trim scales a sum that is
 already flat, whatever process shift it cancels. Putting the trim in series
-above R1, rather than in R1 itself, makes the steps nearly uniform: a change
-dRT moves VREF by dRT / (R1 + R2C || R2P + RT), which stays between 0.8% and
-1.05% of VREF over the 32 codes. The output rises with the code.
+above R1, rather than in R1 itself, makes the steps nearly uniform. A change
+dRT moves VREF by dRT / (R1 + R2C || R2P + RT) of its value, and with the
+segment lengths of the divider netlist (switches left out) one LSB is 0.8%
+of VREF at code 0 and 1.1% at code 31. The output rises with the code.
 
 Device facts
 ------------
@@ -88,8 +89,8 @@ of 280.5 mV and 291.8 mV. The kit draws an ng = 5 instance by its whole area,
 so the composite's sigma falls as 1/N, and N = 5 brings the pair share
 within its 2.5 mV budget (see the error budget). The larger dVgs of the
 composite (about 76 mV against 69 mV) was taken back by lengthening RB from
-150 um to 157 um, and the fixed segment of RT from 20 um to 192 um puts the
-untrimmed design point back at code 18.
+150 um to 157 um. In the third revision the fixed segment of RT is 157 um
+(80 kOhm), and the untrimmed design point is code 16.
 
 M2's Vds equals its Vgs. At ff, 1.1 V, 85 C (code 26) the in-circuit Vgs2 is
 120 mV, below the 5 VT (154 mV) that keeps a weak-inversion device saturated
@@ -166,10 +167,10 @@ MNc on 40 samples at every corner.
 Lowering V_P lowers the untrimmed sum S, and VREF can never exceed
 S R1 / (R1 + R2C || R2P + RT_min), so the trim's reach at ff sets the
 other side. We planned the point on the divider's network first
-(doc/plan_operating_point.py, from operating points of the second revision
+(scripts/plan_operating_point.py, from operating points of the second revision
 at 1.1 V): scale RS and RP, hold R2C || R2P, solve R2C/R2P for zero TC at
 tt, and read each corner's trim code, its top code with 2.4% of mismatch
-and the head room. ``python3 -m doc.plan_operating_point 0.82 0.85 117e3
+and the head room. ``python3 -m scripts.plan_operating_point 0.82 0.85 117e3
 4.7e6 53e3 80e3`` gives codes 5, 7, 16 and 25 at slow_hot, slow, tt and fast,
 a top code of 311.6 mV on the low fast sample and 184 mV for MNc at fast,
 85 C. Halving the arms' parallel value (230 to 117 kOhm) and raising R1 from
@@ -202,11 +203,12 @@ Trim
 
 The trim pins are the gates of five NMOS switches, each across one segment
 of RT (binary weights from 53 kOhm, plus a fixed 80 kOhm). The switches are
-1 um / 0.2 um: long enough for W/L = 5 and an on-resistance near 4% of the
-LSB at the slow corner, and small enough that their gate leakage does not
-upset the divider (see the design notes on failures). The code search is a
-five-step binary search on checked operating points at 1.2 V and 27 C, which
-then picks the nearer of the two bracketing codes. At 27 C on 40 samples a
+1 um / 0.2 um. At W/L = 5 a switch has 3.4 kOhm on at ss, -20 C, which was 7%
+of the first divider's 47 kOhm LSB (design review, case 7), and the small
+gate area keeps their gate leakage from upsetting the divider (see the
+design notes on failures). The code search is a five-step binary search on
+checked operating points at 1.2 V and 27 C, which then picks the nearer of
+the two bracketing codes. At 27 C on 40 samples a
 corner (trim bench of the sign-off run, clean-clone CI run of the third
 revision) the codes run from 3 to 8 at slow_hot, 5 to 11 at slow, 14 to 19
 at tt and 23 to 28 at fast, so every part keeps at least three codes to
@@ -396,5 +398,5 @@ between 40 and 85 C, where V_P of the model was up to 0.56 mV low. A fit with th
 the model gives V_P = (RP / RB) dVgs exactly, which a unit test checks.
 
 Records too long for CI use the model. ``make sweep`` fits the model at the
-three corners and writes VREF against temperature at all 32 codes; its last
+four corners and writes VREF against temperature at all 32 codes; its last
 run is recorded in the error budget.

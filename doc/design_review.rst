@@ -1,13 +1,16 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, again
-afterwards on three further cases, once more in its second revision
-(the composite pair, the layout and the model, cases 15 to 18), and then as
-built and in its third revision (cases 19 to 30, below the crossings). Each
-failing case is kept here with its fix and the test or run that covers it. Runs named ``signoff sim`` use
-``signoff/satref.toml`` and are recorded with their result; rows judged by
-``signoff run`` are named by row.
+The plan of satref, a beta multiplier with a composite short-channel pair,
+a trimmed series leg above R1 and a start-up cell on g and pb, was checked
+for the ways in which it could miss the specification. Each failing case is
+kept here with its fix and the test or run that covers it. The review was
+made before design work, again afterwards on three further cases, on the
+second revision (the composite pair, the layout and the model, cases 15 to
+18), and on the design as built and its third revision (cases 19 to 30,
+below the crossings). Runs named ``signoff sim`` use ``signoff/satref.toml``
+and are recorded with their result, and rows judged by ``signoff run`` are
+named by row.
 
 ==  ================================================  ========  ==============================================  ===========================================
 #   Failing case                                      Severity  Fix, or reason for none                         Covered by
@@ -142,9 +145,12 @@ the PSRR fell to 12.0 dB with 10.2 dB of core-loop gain at 10 kHz
 --schematic`` on the changed netlist). A lower V(A) needs the loading of X
 by the divider taken into the redesign, which is a change of the core's
 operating point and of its drawn resistors. The crossing is now the
-sign-off corner slow_hot, and ``psrr_10k`` stays listed in signoff/pending
-there with these three attempts, 27.0 dB as built and 28.6 dB as the best
-trial.
+sign-off corner slow_hot, where the third revision meets ``psrr_10k``
+(case 19). The three trial mends above were made on the second revision,
+whose crossing gave 27.0 dB as built and 28.6 dB at best. The only item on
+signoff/pending that concerns the PSRR row is the planted fault
+``satref:faults:startup_single_pulldown``, which the row does not catch,
+because the PSRR bench refuses the fault's solves at -20 C as not live.
 
 Supply ripple at 2.4 GHz
 ------------------------

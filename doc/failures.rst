@@ -1,7 +1,12 @@
 Design failures
 ===============
 
-Each entry is a failure met while building satref, with its cause and fix.
+Several parts of satref took their present form after a simulation showed
+them failing: the start-up cell's pull-down, kick and hold device, the
+trimmed leg above R1 and its small switches, the bias amplifier's pair, the
+compensation of both loops, the behavioural model's start-up term, and the
+way every bench finds the live operating point. Each failure is kept here
+with what was seen, its cause and the fix.
 
 Start-up injector fought the live core
 --------------------------------------
@@ -310,8 +315,11 @@ With 0.9 pF from g to VDD the head gate follows the supply at 2.4 GHz
 still fell by 1.8 mV at slow. X carries 9.9 mV of the ripple: the error
 amplifier's PMOS input pair couples its gates to its well, which is VDD,
 and the heads' Cgd now couples A to a gate that moves with the supply. M1
-and M2 rectify that ripple unequally, and the core loop answers with g. The
-2.4 GHz row stays open with its attempts in the design review.
+and M2 rectify that ripple unequally, and the core loop answers with g.
+Capacitors of 0.6 pF from X and from Z to VSS hold those nodes, and the row
+is closed. ``make ripple`` gives -0.179 mV at tt, -0.225 mV at slow,
+-0.154 mV at fast and -0.199 mV at slow_hot against 0.3 mV (design review,
+section on supply ripple at 2.4 GHz).
 
 The model's core fixture and its sweep after the new operating point
 --------------------------------------------------------------------

@@ -5,7 +5,7 @@ import re
 import klayout.db as db
 import pytest
 
-from satref import rules
+from layout import rules
 
 WIDE_RULES = [rule for rule in rules.RULES if isinstance(rule, rules.WideSpace)]
 TIE = [("Activ.drawing", (0, 0, 1, 1)), ("pSD.drawing", (-0.2, -0.2, 1.2, 1.2))]

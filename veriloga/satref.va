@@ -142,6 +142,7 @@ module satref(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4);
         // heads: one branch current into X, one into Z, and its copy into P
         ib = i0 * limexp(V(h, vss));
         ustart = ib / (kstart * i0);
+        // The square is a product, because OpenVAF's derivative of ** is NaN at ib = 0.
         I(h, vss) <+ 1e-3 * (V(z, x) - vos - vstart * exp(-ustart * ustart)) + 1e-12 * V(h, vss);
         I(vdd, x) <+ ib;
         I(vdd, z) <+ ib;

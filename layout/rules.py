@@ -279,7 +279,7 @@ def report(cell, rule, finding):
 def main(argv=None):
     paths = sys.argv[1:] if argv is None else list(argv)
     if not paths:
-        print("usage: python3 -m satref.rules GDS [GDS ...]", file=sys.stderr)
+        print("usage: python3 -m layout.rules GDS [GDS ...]", file=sys.stderr)
         return 2
     try:
         layers = kit_layers()

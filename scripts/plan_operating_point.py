@@ -6,13 +6,15 @@ nominal devices, from operating points of the whole reference. X is taken
 as a stiff source, so the arms' current into X is left out; on transistors
 that moved the zero-TC weight, and R2C/R2P was set again there.
 
-    python3 -m doc.plan_operating_point 0.82 0.85 117e3 4.7e6 53e3 80e3
+    python3 -m scripts.plan_operating_point 0.82 0.85 117e3 4.7e6 53e3 80e3
 """
 
 import sys
 
 import numpy as np
 from scipy.optimize import brentq
+
+from satref.model_fit import BITS, leg_value
 
 # corner: temperature: (V_C, V(A), V_P, V(N)) in mV
 MEASURED = {
@@ -42,11 +44,8 @@ def solve(corner, temp, rs_scale, rp_scale, r2c, r2p, leg):
 
 
 def leg_ohms(code, r1, lsb, fixed):
-    leg = r1 + fixed
-    for bit in range(5):
-        segment = lsb * 2 ** bit
-        leg += segment * SWITCH_OHMS / (segment + SWITCH_OHMS) if (code >> bit) & 1 else segment
-    return leg
+    segments = [lsb * 2 ** bit for bit in range(BITS)]
+    return r1 + leg_value(code, fixed, segments, SWITCH_OHMS)
 
 
 def vref(corner, temp, sizes, code):

@@ -151,7 +151,7 @@ that fault alone took 15 to 18 minutes.
 ![Start on a 10 ms supply ramp](doc/startup_ramp.png)
 ![Core layout](doc/layout_core.png)
 
-The plots are written by `make datasheet` (doc/plots.py, and layout/png.py
+The plots are written by `make datasheet` (scripts/plots.py, and layout/png.py
 for the layout pictures) from the logs of the last `signoff run`.
 
 ## Use
@@ -182,10 +182,11 @@ CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a block, and the top cell satref.sp |
-| layout/ | the klayout.db script that draws the three cells, its helpers and the picture script |
+| layout/ | the klayout.db script that draws the three cells, its helpers, the picture script and the LU.b and wide-metal rule check |
 | veriloga/ | the Verilog-A model of the top cell |
 | benches/ | ngspice decks and the sign-off command benches |
-| satref/ | measurement code: trim search, box-method TC, loop gain, waveforms, ngspice runner, layout rules, model fit, spread prediction |
+| satref/ | measurement code: trim search, box-method TC, loop gain, waveforms, ngspice runner, model fit, spread prediction |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code and the record script, their small inputs in tests/cases/, and the planted faults in tests/faults/ |
+| scripts/ | the datasheet's plot script and the network plan of the operating point |
 | doc/ | datasheet, design notes, plots, and the record script with the tables it writes |
