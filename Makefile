@@ -29,7 +29,7 @@ build/model/satref.osdi: veriloga/satref.va
 	openvaf $< -o $@
 
 rules: layout
-	$(PYTHON) -m satref.rules $(LAYOUTS)
+	$(PYTHON) -m layout.rules $(LAYOUTS)
 
 layout-png: layout
 	klayout -zz -r layout/png.py
@@ -47,7 +47,7 @@ pending:
 
 # datasheet plots from the logs of the last signoff run
 datasheet: setup layout-png
-	$(PYTHON) -m doc.plots
+	$(PYTHON) -m scripts.plots
 
 # the model at every code over temperature at each corner, outside CI; the
 # error budget's shares come from the last signoff run
@@ -55,33 +55,31 @@ sweep: setup model
 	signoff sim signoff/satref.toml model --out build/sweep
 	$(PYTHON) -m benches.sweep build/sweep/spec/model build/signoff/satref/spec/values.csv build/sweep
 
-# Records outside CI, each ending in the tables that doc/records.py writes
+# Records outside CI, each ending in the tables that scripts/records.py writes
 # into doc/. The error budget's yield record gives the time per sample
 # behind the sample counts.
 JOBS ?= $(shell nproc)
-YIELD_SAMPLES ?= 300
-RANGE_SAMPLES ?= 60
+RANGE_SAMPLES ?= 300
 START_SAMPLES ?= 300
 RAMP_SAMPLES ?= 40
 YIELD_CORNERS := tt,slow,fast,slow_hot
 
 # signoff sim exits 1 when a sample misses a row of the sign-off
 # configuration, which the record counts rather than stops at; a run that
-# gave no value leaves its row out, and doc/records.py fails on that.
+# gave no value leaves its row out, and scripts/records.py fails on that.
 RECORD_SIM = signoff sim benches/yield.toml -j $(JOBS)
 MISSED_ROWS = || [ $$? -eq 1 ]
 
 yield: setup layout model
-	$(RECORD_SIM) trim --samples $(YIELD_SAMPLES) --corner $(YIELD_CORNERS) --at vdd=1.1 --at temp=27 --out build/yield/trim $(MISSED_ROWS)
-	$(RECORD_SIM) trim --samples $(RANGE_SAMPLES) --corner $(YIELD_CORNERS) --at vdd=1.1,1.32 --at temp=-20,85 --out build/yield/range $(MISSED_ROWS)
+	$(RECORD_SIM) range --samples $(RANGE_SAMPLES) --corner $(YIELD_CORNERS) --at vdd=1.1 --at temp=27 --out build/yield/range $(MISSED_ROWS)
 	$(RECORD_SIM) startup --samples $(START_SAMPLES) --corner slow_hot --at vdd=1.1 --at temp=-20,85 --out build/yield/startup $(MISSED_ROWS)
 	$(RECORD_SIM) ramp_10ms --samples $(RAMP_SAMPLES) --corner slow_hot --at vdd=1.1 --at temp=-20,85 --out build/yield/ramp_10ms $(MISSED_ROWS)
-	$(PYTHON) -m doc.records yield --samples $(YIELD_SAMPLES) --range-samples $(RANGE_SAMPLES) --start-samples $(START_SAMPLES) --ramp-samples $(RAMP_SAMPLES)
+	$(PYTHON) -m scripts.records yield --range-samples $(RANGE_SAMPLES) --start-samples $(START_SAMPLES) --ramp-samples $(RAMP_SAMPLES)
 
 # each block's shortest benches at the crossings of the ranges, nominal devices
 crossings: setup layout
 	signoff sim benches/crossings.toml trim tc loops psrr startup line settle -j $(JOBS) --out build/crossings
-	$(PYTHON) -m doc.records crossings
+	$(PYTHON) -m scripts.records crossings
 
 # mean output shift under 2.4 GHz supply ripple at every corner, outside CI
 ripple: setup layout model

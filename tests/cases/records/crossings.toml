@@ -1,4 +1,4 @@
-# two crossings for the tests of doc/records.py
+# two crossings for the tests of scripts/records.py
 kind = "models"
 kit = "ihp-sg13g2"
 
