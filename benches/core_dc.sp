@@ -18,7 +18,9 @@ xdut vdd 0 g a x z y q nb pb core
 
 .control
 save x z a y vdd
-dc vg 0.1 1.2 1m
+* The crossing is interpolated between points; 2 mV steps read Vsd within
+* 0.001 mV of 1 mV steps in half the time (slow_hot, 85 C).
+dc vg 0.1 1.2 2m
 meas dc vg_eq when v(x)=v(z) cross=1
 meas dc va find v(a) when v(x)=v(z) cross=1
 meas dc vx find v(x) when v(x)=v(z) cross=1

@@ -1,14 +1,15 @@
 * live-state check on the current plot
-* Set where first; probe_prefix names the instance that holds the core
-* nodes (xdut. unless set). The check reads the last sample, or every
-* sample when whole_record is set. A failed check sets dead.
-if $?probe_prefix
-else
-  set probe_prefix = xdut.
-end
+* satref/live.py reads these four limits from this file, so keep each on its
+* own "set NAME = VALUE" line.
+set max_loop_mv = 5
+set min_gate_drop_v = 0.25
+set min_supply_ua = 3
+set max_supply_ua = 30
 
-let loop_error = abs(v({$probe_prefix}z) - v({$probe_prefix}x)) * 1e3
-let gate_drop = v(vin) - v({$probe_prefix}g)
+* Set where first. The check reads the last sample, or every sample when
+* whole_record is set. A failed check sets dead.
+let loop_error = abs(v(xdut.z) - v(xdut.x)) * 1e3
+let gate_drop = v(vin) - v(xdut.g)
 let supply = -i(vsup) * 1e6
 
 * An op's vectors are scalars and cannot be indexed, so the last sample is
@@ -27,15 +28,15 @@ else
   let supply_high = supply_low
 end
 
-if loop_mv gt 5
+if loop_mv gt $max_loop_mv
   echo "not the live state $where: core loop open, V(Z) - V(X) is $&loop_mv mV"
   set dead
 end
-if headroom lt 0.25
+if headroom lt $min_gate_drop_v
   echo "not the live state $where: head gate only $&headroom V below the supply"
   set dead
 end
-if supply_low le 3 or supply_high ge 30
+if supply_low le $min_supply_ua or supply_high ge $max_supply_ua
   echo "not the live state $where: supply current $&supply_low to $&supply_high uA"
   set dead
 end

@@ -6,14 +6,16 @@ rsup vin vdd 10
 .include benches/design_code.inc
 
 .include benches/loop_breaks.inc
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 satref_breaks
+cload vref 0 2p
+.include benches/nodeset.inc
 
 .control
-save vin g z x vsup#branch
-optran 1 0 0 0.1u 100u 10u
+save vin xdut.g xdut.z xdut.x vsup#branch
+optran 1 0 0 1u 100u 10u
 op
 
 set where = "at the operating point"
-set probe_prefix = ""
 .include benches/live_state.inc
 if $?dead
   echo "no loop gain"
@@ -21,32 +23,33 @@ if $?dead
 end
 
 * one injection source at a time
-save g_forward g_inject cg_forward cg_inject vforward_g#branch vreturn_g#branch vforward_cg#branch vreturn_cg#branch
+save xdut.g_forward xdut.g_inject xdut.cg_forward xdut.cg_inject
+save v.xdut.vforward_g#branch v.xdut.vreturn_g#branch v.xdut.vforward_cg#branch v.xdut.vreturn_cg#branch
 set wr_singlescale
 set wr_vecnames
 
 reset
-optran 1 0 0 0.1u 100u 10u
-alter vinject_g acmag=1
+optran 1 0 0 1u 100u 10u
+alter v.xdut.vinject_g acmag=1
 ac dec 20 1 1g
-wrdata error_amp_voltage.txt v(g_forward) v(g_inject)
+wrdata error_amp_voltage.txt v(xdut.g_forward) v(xdut.g_inject)
 
 reset
-optran 1 0 0 0.1u 100u 10u
-alter iinject_g acmag=1
+optran 1 0 0 1u 100u 10u
+alter i.xdut.iinject_g acmag=1
 ac dec 20 1 1g
-wrdata error_amp_current.txt i(vforward_g) i(vreturn_g)
+wrdata error_amp_current.txt i(v.xdut.vforward_g) i(v.xdut.vreturn_g)
 
 reset
-optran 1 0 0 0.1u 100u 10u
-alter vinject_cg acmag=1
+optran 1 0 0 1u 100u 10u
+alter v.xdut.vinject_cg acmag=1
 ac dec 20 1 1g
-wrdata bias_amp_voltage.txt v(cg_forward) v(cg_inject)
+wrdata bias_amp_voltage.txt v(xdut.cg_forward) v(xdut.cg_inject)
 
 reset
-optran 1 0 0 0.1u 100u 10u
-alter iinject_cg acmag=1
+optran 1 0 0 1u 100u 10u
+alter i.xdut.iinject_cg acmag=1
 ac dec 20 1 1g
-wrdata bias_amp_current.txt i(vforward_cg) i(vreturn_cg)
+wrdata bias_amp_current.txt i(v.xdut.vforward_cg) i(v.xdut.vreturn_cg)
 .endc
 .end

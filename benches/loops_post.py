@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from satref import bench, loopgain, waveform
+from satref import bench, loopgain
 
 # the deck's sweep, 1 Hz to 1 GHz at 20 points per decade
 POINTS = 181
@@ -12,31 +12,19 @@ PROBE_HZ = 1e4
 
 # loop name, then the vectors of its voltage and its current injection run
 LOOPS = [
-    ("error_amp", ["v(g_forward)", "v(g_inject)"], ["i(vforward_g)", "i(vreturn_g)"]),
-    ("bias_amp", ["v(cg_forward)", "v(cg_inject)"], ["i(vforward_cg)", "i(vreturn_cg)"]),
+    ("error_amp", ["v(xdut.g_forward)", "v(xdut.g_inject)"], ["i(v.xdut.vforward_g)", "i(v.xdut.vreturn_g)"]),
+    ("bias_amp", ["v(xdut.cg_forward)", "v(xdut.cg_inject)"], ["i(v.xdut.vforward_cg)", "i(v.xdut.vreturn_cg)"]),
 ]
 
 
-def read_complex(path, names):
-    """Frequency and one complex array per name from a wrdata file with a single scale."""
-    data = waveform.read_columns(path, ["frequency"] + [name for name in names for _ in range(2)])
-    if data.shape[0] != POINTS:
-        raise ValueError(f"{path}: {data.shape[0]} rows, expected {POINTS}")
-
-    freq = data[:, 0]
-    if not (np.isclose(freq[0], START_HZ) and np.isclose(freq[-1], STOP_HZ, rtol=1e-6)):
-        raise ValueError(f"{path}: sweep runs from {freq[0]:g} to {freq[-1]:g} Hz")
-    values = [data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index in range(len(names))]
-    return freq, values
-
-
 def loop_figures(folder, name, voltages, currents):
-    freq, (v_forward, v_return) = read_complex(folder / f"{name}_voltage.txt", voltages)
-    freq_current, (i_forward, i_return) = read_complex(folder / f"{name}_current.txt", currents)
-    if not np.allclose(freq, freq_current, rtol=1e-9):
-        raise ValueError(f"{name}: the two injection runs have different frequency grids")
+    freq, gain = loopgain.read_loop_gain(folder / f"{name}_voltage.txt", voltages,
+                                         folder / f"{name}_current.txt", currents)
+    if freq.size != POINTS:
+        raise ValueError(f"{name}: {freq.size} frequencies, expected {POINTS}")
+    if not (np.isclose(freq[0], START_HZ) and np.isclose(freq[-1], STOP_HZ, rtol=1e-6)):
+        raise ValueError(f"{name}: sweep runs from {freq[0]:g} to {freq[-1]:g} Hz")
 
-    gain = loopgain.loop_gain(v_forward, v_return, i_forward, i_return)
     result = loopgain.margins(freq, gain)
     for crossover, phase_margin in result.crossings:
         print(f"# {name} crossing at {crossover / 1e3:.3f} kHz, phase margin {phase_margin:.2f} deg")

@@ -15,29 +15,27 @@ cload vref 0 2p
 
 .control
 save vin vdd vref xdut.x xdut.z xdut.g vsup#branch
-optran 1 0 0 0.1u 100u 10u
+optran 1 0 0 1u 100u 10u
 tran 1u 300u 0 1u
 
+* The post script judges the live state from this record, so a part that
+* is not live still gives its rejection and fails on the live-state rows.
 set where = "during the ripple"
 set whole_record
 .include benches/live_state.inc
 
-* The post script takes the rejection from this record, and checks the
-* curve against it at 10 kHz because the ac solves its own operating point.
-if $?dead
-  echo "no rejection record"
-else
-  set wr_singlescale
-  set wr_vecnames
-  wrdata psrr_ripple.txt v(vdd) v(vref)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_ripple.txt v(vdd) v(vref) v(xdut.z) v(xdut.x) v(xdut.g) i(vsup)
 
-  reset
-  optran 1 0 0 0.1u 100u 10u
-  save vref
-  ac dec 20 100 1meg
-  let rejection_db = -vdb(vref)
-  unset wr_vecnames
-  wrdata psrr_curve.txt rejection_db
-end
+* The ac solves its own operating point, so the post script reports the
+* curve's gap to the ripple at 10 kHz.
+reset
+optran 1 0 0 1u 100u 10u
+save vref
+ac dec 20 100 1meg
+let rejection_db = -vdb(vref)
+unset wr_vecnames
+wrdata psrr_curve.txt rejection_db
 .endc
 .end

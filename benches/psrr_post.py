@@ -1,4 +1,4 @@
-"""Supply rejection at 10 kHz from the ripple record of benches/psrr.sp."""
+"""Supply rejection at 10 kHz and the live state from the ripple record of benches/psrr.sp."""
 
 from pathlib import Path
 
@@ -13,8 +13,7 @@ MEASURED_PERIODS = 2
 # the last two periods' transfers may differ by 1% (0.09 dB) at most
 SETTLED = 0.01
 
-# the small-signal curve must meet the ripple's figure within this at 10 kHz
-CURVE_AGREEMENT_DB = 0.5
+RECORD = ["time", "v(vdd)", "v(vref)", "v(xdut.z)", "v(xdut.x)", "v(xdut.g)", "i(vsup)"]
 
 
 class RejectionError(ValueError):
@@ -55,6 +54,20 @@ def rejection_db(record):
     return float(-20 * np.log10(abs(output) / abs(supply)))
 
 
+def live_state(record):
+    """Worst loop error, gate drop and supply current over the whole record.
+
+    We judge the whole record, as the deck's check does, because a part that
+    leaves the live state at any time during the ripple cannot vouch for the
+    rejection measured after it.
+    """
+    loop_error = np.abs(record["v(xdut.z)"] - record["v(xdut.x)"])
+    gate_drop = record["v(vdd)"] - record["v(xdut.g)"]
+    supply = -record["i(vsup)"]
+    return {"loop_error_mv": float(np.max(loop_error) * 1e3), "gate_drop_v": float(np.min(gate_drop)),
+            "supply_low_ua": float(np.min(supply) * 1e6), "supply_high_ua": float(np.max(supply) * 1e6)}
+
+
 def curve_at(frequency, rejection, point):
     """Rejection of the small-signal curve at one frequency, interpolated in log frequency."""
     if not frequency[0] <= point <= frequency[-1]:
@@ -73,23 +86,26 @@ def read_curve(path):
 
 
 def figures(folder):
-    """The rejection figures of one run folder, the ripple's first."""
+    """The rejection and live-state figures of one run folder, the ripple's first."""
     folder = Path(folder)
-    record = waveform.read_table(folder / "psrr_ripple.txt", ["time", "v(vdd)", "v(vref)"])
-    figure = rejection_db(record)
+    record = waveform.read_table(folder / "psrr_ripple.txt", RECORD)
+    ripple = rejection_db(record)
 
     frequency, rejection = read_curve(folder / "psrr_curve.txt")
     curve_10k = curve_at(frequency, rejection, RIPPLE_HZ)
-    if not abs(curve_10k - figure) <= CURVE_AGREEMENT_DB:
-        raise RejectionError(f"the ac curve gives {curve_10k:.2f} dB at 10 kHz against {figure:.2f} dB from the "
-                             f"ripple, so its operating point is not the live state of the ripple run")
-    return {"psrr_db": figure, "psrr_ac_db": curve_10k,
-            "psrr_1k_db": curve_at(frequency, rejection, 1e3), "psrr_100k_db": curve_at(frequency, rejection, 1e5)}
+    result = {"psrr_db": ripple, "psrr_ac_db": curve_10k,
+              "psrr_1k_db": curve_at(frequency, rejection, 1e3), "psrr_100k_db": curve_at(frequency, rejection, 1e5)}
+
+    # The ac solves its own operating point, so a gap to the ripple means
+    # that point is not the live state of the record.
+    result["psrr_ac_gap_db"] = abs(curve_10k - ripple)
+    result.update(live_state(record))
+    return result
 
 
 def main():
     for name, value in figures(bench.post_folder("benches/psrr.sp")).items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.5g}")
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ cload vref 0 2p
 * as 10 ps; at 80 ps the step control rejected a third of its steps.
 .control
 save vin vdd vref xdut.x xdut.z xdut.g vsup#branch
-optran 1 0 0 0.1u 100u 10u
+optran 1 0 0 1u 100u 10u
 tran 40p 10.01u 0 40p
 set wr_singlescale
 set wr_vecnames

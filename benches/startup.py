@@ -3,8 +3,13 @@
 from satref import bench, ngspice, waveform
 
 STOP = 150e-6
-STEP = 0.1e-6
 WINDOW = 10e-6
+
+# A ring near the core loop's crossover (0.35 to 0.5 MHz) must survive to the
+# judged window, and gear at 0.2 us already damps a slowly decaying one to
+# nothing by 60 us, so the step stays at 0.1 us. KLU gives the same points a
+# quarter faster (it is kept out of .noise, which it breaks).
+STEP = 0.1e-6
 
 # the start-up cell stays a schematic leaf, so its devices keep their names
 INJECTOR = "@n.xdut.xsu.xmi.nsg13_lv_nmos[ids]"
@@ -18,6 +23,7 @@ def start(run, code, case, supply, extra, ramp=bench.RAMP, stop=STOP, step=STEP)
     deck = bench.testbench(run, code, run.vdd, supply=supply, extra=extra, ramp=ramp)
     deck += [".control",
              "save " + " ".join(PROBES),
+             "option klu",
              f"tran {step:g} {stop:g}",
              "set wr_singlescale",
              "set wr_vecnames",
@@ -30,16 +36,20 @@ def start(run, code, case, supply, extra, ramp=bench.RAMP, stop=STOP, step=STEP)
     return record
 
 
+def firings(record, vdd):
+    """Times the injector's gate h rises through 70% of the supply after being below 30%."""
+    return waveform.count_pulses(record["time"], record["v(xdut.xsu.h)"], 0.3 * vdd, 0.7 * vdd)
+
+
 def report(case, record, vdd, settled):
     """Print the start's figures and return its settled error in %."""
     time = record["time"]
     low, high = waveform.window_extremes(time, record["v(vref)"], WINDOW)
     error = max(abs(value / settled - 1) for value in (low, high)) * 100
-    firings = waveform.count_pulses(time, record["v(xdut.xsu.h)"], 0.3 * vdd, 0.7 * vdd)
     print(f"{case}_error_pct = {error:.4f}")
     print(f"{case}_vg_min = {record['v(xdut.g)'].min():.4f}")
     print(f"{case}_va_max = {record['v(xdut.a)'].max():.4f}")
-    print(f"{case}_firings = {firings}")
+    print(f"{case}_firings = {firings(record, vdd)}")
     print(f"{case}_vsd_mp1_mv = {(record['v(vdd)'][-1] - record['v(xdut.a)'][-1]) * 1e3:.1f}")
     print(f"{case}_idd_ua = {-record['i(vsup)'][-1] * 1e6:.3f}")
     return error
@@ -84,6 +94,7 @@ def main():
     currents = [release(case, record) for case, record in starts]
     print(f"code = {code}")
     print(f"release_na = {max(currents):.4g}")
+    print(f"firings = {max(firings(record, run.vdd) for _, record in starts)}")
     if trimmed is None:
         return
 

@@ -12,7 +12,7 @@ cload vref 0 2p
 
 .control
 save vin vref xdut.x xdut.z xdut.g vsup#branch
-optran 1 0 0 0.1u 100u 10u
+optran 1 0 0 1u 100u 10u
 op
 
 set where = "at the operating point"

@@ -1,17 +1,20 @@
 """Testbench decks around the satref top cell, run inside a sign-off command."""
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from satref import netlist, ngspice, trim
+import numpy as np
+
+from satref import live, netlist, ngspice, trim, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "satref.sp"
 
 # operating points start from a guess of the live state; transients never do
 NODESET = ROOT / "benches" / "nodeset.inc"
-OPTRAN = "optran 1 0 0 0.1u 100u 10u"
+OPTRAN = "optran 1 0 0 1u 100u 10u"
 
 # untrimmed design point: the code nearest 300 mV at tt, 1.2 V, 27 C
 DESIGN_CODE = 16
@@ -26,11 +29,12 @@ TRIM_OHMS = 1000
 LOAD = "2p"
 RAMP = 10e-6
 
-# limits of a live operating point
-MAX_LOOP_ERROR = 5e-3
-MIN_GATE_DROP = 0.25
-MIN_SUPPLY_CURRENT = 3e-6
-MAX_SUPPLY_CURRENT = 30e-6
+# limits of a live operating point, in volts and amperes, from the decks' own check
+LIVE_LIMITS = live.limits()
+MAX_LOOP_ERROR = LIVE_LIMITS.max_loop_mv / 1e3
+MIN_GATE_DROP = LIVE_LIMITS.min_gate_drop_v
+MIN_SUPPLY_CURRENT = LIVE_LIMITS.min_supply_ua / 1e6
+MAX_SUPPLY_CURRENT = LIVE_LIMITS.max_supply_ua / 1e6
 
 
 class CheckError(ngspice.SimulationError):
@@ -73,13 +77,32 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
+def trim_pins(code, vdd):
+    """Sources of the five trim pins, each through its source impedance.
+
+    With code None the pins follow the bits of the bench's code source, so
+    a dc sweep of vcode steps through the codes.
+    """
+    lines = [] if code is not None else ["vcode code 0 dc 0"]
+    levels = code_bits(code) if code is not None else [None] * 5
+    for bit, level in enumerate(levels):
+        if level is None:
+            lines.append(f"btrim{bit} tsrc{bit} 0 v = {vdd:g} * (floor(v(code) / {2 ** bit}) - 2 * floor(v(code) / {2 ** (bit + 1)}))")
+        else:
+            lines.append(f"vtrim{bit} tsrc{bit} 0 dc {level * vdd:g}")
+        lines.append(f"rtrim{bit} tsrc{bit} trim{bit} {TRIM_OHMS}")
+    return lines
+
+
 def testbench(run, code, vdd, supply="dc", netlist=None, extra=(), ramp=RAMP):
     """Deck lines up to the analysis: models, cells, top, supply, trim pins and load.
 
     supply is "dc", "ac" for a dc supply that is also the unit ac source, or
-    "ramp" for a linear rise from 0 V over ramp seconds.
+    "ramp" for a linear rise from 0 V over ramp seconds. code None leaves
+    the code to a sweep of vcode.
     """
-    lines = [f"* satref at code {code}, {vdd} V",
+    title = "every code" if code is None else f"code {code}"
+    lines = [f"* satref at {title}, {vdd} V",
              f".include {run.header}",
              f".include {netlist or run.netlist}",
              f".include {TOP}"]
@@ -94,9 +117,7 @@ def testbench(run, code, vdd, supply="dc", netlist=None, extra=(), ramp=RAMP):
         raise ValueError(f"unknown supply '{supply}'")
     lines.append(f"rsup vin vdd {SUPPLY_OHMS}")
 
-    for bit, level in enumerate(code_bits(code)):
-        lines.append(f"vtrim{bit} tsrc{bit} 0 dc {level * vdd:g}")
-        lines.append(f"rtrim{bit} tsrc{bit} trim{bit} {TRIM_OHMS}")
+    lines.extend(trim_pins(code, vdd))
 
     lines.append("xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 satref")
     lines.append(f"cload vref 0 {LOAD}")
@@ -111,8 +132,7 @@ PROBES = {"vref": "v(vref)", "vx": "v(xdut.x)", "vz": "v(xdut.z)", "vg": "v(xdut
 def checked_figures(deck, run, name, vdd):
     """Run a deck whose control block ends in an op, check the state, return its probes."""
     end = deck.index(".endc")
-    probes = [f"let {key} = {vector}" for key, vector in PROBES.items()] + ["print " + " ".join(PROBES)]
-    deck = deck[:end] + probes + deck[end:]
+    deck = deck[:end] + probe_lines() + deck[end:]
     figures = ngspice.run("\n".join(deck) + "\n", run.folder, name, list(PROBES))
     check(figures, vdd, name)
     return figures
@@ -132,7 +152,7 @@ def operating_deck(run, code, vdd, temp, netlist=None, extra=()):
 
 def operating_point(run, code, vdd, temp, name):
     """Output voltage of a checked operating point, in volts."""
-    return checked_output(operating_deck(run, code, vdd, temp), run, name, vdd)
+    return solve_alone(run, code, vdd, temp, name)["vref"]
 
 
 def check(figures, vdd, name):
@@ -209,18 +229,81 @@ def live_probes(text):
     return LiveProbes(*pairs[0], heads[0], supplied)
 
 
-def trim_search(run):
-    """Trim at 1.2 V and 27 C; each step is a fresh, checked operating point."""
-    def measure(code):
-        return operating_point(run, code, TRIM_VDD, TRIM_TEMP, f"trim_code{code:02d}")
-
-    return trim.search_code(measure, TARGET, 0, CODES - 1)
+def probe_lines(suffix=""):
+    """Control lines that print every probe of the last solve, each name ending in suffix."""
+    lines = [f"let {key}{suffix} = {vector}" for key, vector in PROBES.items()]
+    return lines + ["print " + " ".join(key + suffix for key in PROBES)]
 
 
-def trimmed_code(run):
-    """Code and 1.2 V, 27 C output of a trim; an untrimmable sample keeps its nearer end code."""
+def solve_alone(run, code, vdd, temp, name):
+    """Probes of one checked operating point in its own process, from the live-state guess."""
+    return checked_figures(operating_deck(run, code, vdd, temp), run, name, vdd)
+
+
+class CodeTable:
+    """Checked probes at every code, from one dc sweep of the bench's code source.
+
+    Each code starts from the solution of the one below it. A code whose
+    solve is not the live state, or every code of a sweep that failed, is
+    solved again from the guess in its own process when it is asked for.
+    """
+
+    # Once the first code needs the transient operating point, ngspice 45
+    # leaves the sources at zero and every later code takes one too (15 s a
+    # code at slow_hot), so the sweep is stopped at the second.
+    TRANSIENT_OP = (re.compile(r"Transient op started"), 2)
+
+    def __init__(self, run, vdd, temp, name="codes"):
+        self.run, self.vdd, self.temp, self.name = run, vdd, temp, name
+        self.solved = self.sweep()
+
+    def sweep(self):
+        guess = [f".param vdd={self.vdd:g}", f".include {NODESET}"]
+        deck = testbench(self.run, None, self.vdd, extra=guess)
+        deck += [".control", f"option temp={self.temp}", OPTRAN, f"dc vcode 0 {CODES - 1} 1",
+                 *[f"let {key} = {vector}" for key, vector in PROBES.items()],
+                 "set wr_singlescale", "set wr_vecnames",
+                 f"wrdata {self.name}.txt " + " ".join(PROBES), ".endc", ".end"]
+        try:
+            ngspice.run("\n".join(deck) + "\n", self.run.folder, self.name, [], give_up=self.TRANSIENT_OP)
+            columns = waveform.read_columns(self.run.folder / f"{self.name}.txt", ["v-sweep", *PROBES])
+        except (ngspice.SimulationError, ValueError) as failure:
+            print(f"# {self.name}: the sweep failed, so each code is solved alone: {failure}")
+            return {}
+        if not np.array_equal(columns[:, 0], np.arange(CODES)):
+            raise ngspice.SimulationError(f"{self.name}: the sweep did not step through codes 0 to {CODES - 1}")
+
+        solved = {}
+        for code in range(CODES):
+            figures = dict(zip(PROBES, columns[code, 1:]))
+            try:
+                check(figures, self.vdd, f"{self.name}, code {code}")
+            except CheckError as failure:
+                print(f"# {failure}; solved again from the guess")
+                continue
+            solved[code] = figures
+        return solved
+
+    def __getitem__(self, code):
+        if code not in self.solved:
+            self.solved[code] = solve_alone(self.run, code, self.vdd, self.temp, f"{self.name}_code{code:02d}")
+        return self.solved[code]
+
+    def vref(self, code):
+        return self[code]["vref"]
+
+
+def trim_table(run):
+    """The codes at 1.2 V and 27 C."""
+    return CodeTable(run, TRIM_VDD, TRIM_TEMP)
+
+
+def trimmed_code(run, table=None):
+    """Code and 1.2 V, 27 C output of the trim search on the code table; an untrimmable sample keeps its nearer end code."""
+    if table is None:
+        table = trim_table(run)
     try:
-        result = trim_search(run)
+        result = trim.search_code(table.vref, TARGET, 0, CODES - 1)
     except trim.TrimRangeError as failure:
         print(f"# target out of reach: {failure}")
         result = failure.nearest

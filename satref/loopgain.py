@@ -1,6 +1,7 @@
 """Loop gain from Middlebrook's double injection, and its margins."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -64,6 +65,49 @@ def combine(t_v, t_i):
 def loop_gain(v_forward, v_return, i_forward, i_return):
     """Return the loop gain T from both injection runs (same frequency grid)."""
     return combine(voltage_gain(v_forward, v_return), current_gain(i_forward, i_return))
+
+
+def read_injection(path, names):
+    """Frequency and one complex array per name from an ac wrdata file.
+
+    The file is written with wr_singlescale and wr_vecnames, so its header
+    is frequency and then each name twice (real and imaginary part). One
+    frequency is enough. Raises FileNotFoundError on a missing file and
+    ValueError on other columns, no rows or non-finite samples.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; the deck did not finish its injection run")
+    lines = path.read_text().splitlines()
+    columns = ["frequency"] + [name for name in names for _ in range(2)]
+    if not lines or lines[0].split() != columns:
+        header = lines[0].split() if lines else []
+        raise ValueError(f"{path}: columns {header}, expected {columns}")
+    if len(lines) < 2:
+        raise ValueError(f"{path} holds no frequency")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as failure:
+        raise ValueError(f"{path}: {failure}") from None
+    if data.shape[1] != len(columns):
+        raise ValueError(f"{path}: {data.shape[1]} columns, expected {len(columns)}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite samples")
+    return data[:, 0], [data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index in range(len(names))]
+
+
+def read_loop_gain(voltage_path, voltage_names, current_path, current_names):
+    """Frequency and loop gain T from the files of a voltage and a current injection run.
+
+    voltage_names are the forward and return voltages, current_names the
+    forward and return currents, as voltage_gain and current_gain take
+    them. Raises ValueError when the two runs have different frequencies.
+    """
+    freq, (v_forward, v_return) = read_injection(voltage_path, voltage_names)
+    freq_current, (i_forward, i_return) = read_injection(current_path, current_names)
+    if freq.shape != freq_current.shape or not np.allclose(freq, freq_current, rtol=1e-9):
+        raise ValueError(f"{voltage_path} and {current_path} hold different frequencies")
+    return freq, loop_gain(v_forward, v_return, i_forward, i_return)
 
 
 @dataclass

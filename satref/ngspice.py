@@ -90,7 +90,27 @@ def read_figures(text, names=None):
     return figures
 
 
-def run(deck_text, folder, name, figures=None, env=None, program="ngspice"):
+class GaveUp(SimulationError):
+    """ngspice was stopped once its notes showed a pattern too often."""
+
+
+def _follow(process, err, give_up):
+    """Copy standard error to err; stop the process at the count'th note matching the pattern."""
+    pattern, count = give_up
+    seen = 0
+    for line in process.stderr:
+        err.write(line)
+        if pattern.search(line):
+            seen += 1
+            if seen >= count:
+                process.kill()
+                process.wait()
+                return line.strip()
+    process.wait()
+    return None
+
+
+def run(deck_text, folder, name, figures=None, env=None, program="ngspice", give_up=None):
     """Run a deck in batch mode and return its printed figures.
 
     The deck is written to ``folder/name.cir`` and ngspice runs in folder
@@ -98,6 +118,9 @@ def run(deck_text, folder, name, figures=None, env=None, program="ngspice"):
     .spiceinit), plus any entries of env. Standard output goes to
     ``folder/name.log`` and standard error to ``folder/name.err``. There is no time limit, so a deck that must stop
     needs its own limits (for example a step count).
+
+    give_up, a compiled pattern and a count, stops ngspice at the count'th
+    note on standard error that matches the pattern, and raises GaveUp.
 
     Returns read_figures of the log for the requested figures, or every
     figure found when figures is None. Raises SimulationError when ngspice
@@ -117,12 +140,21 @@ def run(deck_text, folder, name, figures=None, env=None, program="ngspice"):
     # Figures come from standard output alone, because ngspice writes its
     # notes to standard error and the two can interleave inside one line.
     err_path = folder / f"{name}.err"
+    stopped = None
     try:
         with open(log_path, "w") as log, open(err_path, "w") as err:
-            completed = subprocess.run([program, "-b", deck_path.name], cwd=folder, env=environment,
-                                       stdin=subprocess.DEVNULL, stdout=log, stderr=err)
+            if give_up is None:
+                completed = subprocess.run([program, "-b", deck_path.name], cwd=folder, env=environment,
+                                           stdin=subprocess.DEVNULL, stdout=log, stderr=err)
+            else:
+                completed = subprocess.Popen([program, "-b", deck_path.name], cwd=folder, env=environment,
+                                             stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.PIPE,
+                                             text=True, errors="replace")
+                stopped = _follow(completed, err, give_up)
     except FileNotFoundError:
         raise SimulationError(f"cannot start '{program}'; is ngspice on the PATH?") from None
+    if stopped is not None:
+        raise GaveUp(f"stopped {deck_path} at note {give_up[1]} of '{stopped}'; see {err_path}")
     text = log_path.read_text(errors="replace")
 
     errors = find_errors(text) + find_errors(err_path.read_text(errors="replace"))

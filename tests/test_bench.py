@@ -111,22 +111,59 @@ def test_run_outside_signoff_fails(monkeypatch):
         bench.Run.from_environment()
 
 
+class Table(dict):
+    """Outputs by code, read as the trim bench reads its code table."""
+
+    vref = dict.__getitem__
+
+
 def test_largest_step_uses_both_neighbours():
     from benches import trim as trim_bench
     from satref.trim import TrimResult
 
-    result = TrimResult(18, 0.300, 0.300, [(17, 0.297), (18, 0.300), (19, 0.3036)])
-    assert trim_bench.largest_step_pct(None, result, dict(result.evaluations)) == pytest.approx(1.2)
-    result = TrimResult(18, 0.300, 0.300, [(17, 0.2964), (18, 0.300), (19, 0.303)])
-    assert trim_bench.largest_step_pct(None, result, dict(result.evaluations)) == pytest.approx(1.2)
+    table = Table({17: 0.297, 18: 0.300, 19: 0.3036})
+    assert trim_bench.largest_step_pct(TrimResult(18, 0.300, 0.300), table) == pytest.approx(1.2)
+    table = Table({17: 0.2964, 18: 0.300, 19: 0.303})
+    assert trim_bench.largest_step_pct(TrimResult(18, 0.300, 0.300), table) == pytest.approx(1.2)
 
 
 def test_largest_step_at_the_end_code():
     from benches import trim as trim_bench
     from satref.trim import TrimResult
 
-    result = TrimResult(31, 0.344, 0.300, [(0, 0.255), (30, 0.340), (31, 0.344)])
-    assert trim_bench.largest_step_pct(None, result, dict(result.evaluations)) == pytest.approx(0.4 / 34.4 * 100)
+    table = Table({0: 0.255, 30: 0.340, 31: 0.344})
+    assert trim_bench.largest_step_pct(TrimResult(31, 0.344, 0.300), table) == pytest.approx(0.4 / 34.4 * 100)
+
+
+def test_end_names_carry_supply_and_temperature():
+    from benches import trim as trim_bench
+
+    names = [trim_bench.end_name(vdd, temp) for vdd, temp in trim_bench.ENDS]
+    assert names == ["vout_110_m20_mv", "vout_110_85_mv", "vout_132_m20_mv", "vout_132_85_mv"]
+
+
+def swept_level(line, code):
+    """Level of one pin from its behavioural source line at a code."""
+    import math
+
+    expression = line.split("v = ", 1)[1].replace("v(code)", str(float(code)))
+    return eval(expression, {"floor": math.floor})
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.32])
+def test_swept_pins_follow_the_bits_of_every_code(vdd):
+    lines = bench.testbench(Run(), None, vdd)
+    assert "vcode code 0 dc 0" in lines
+    sources = [next(line for line in lines if line.startswith(f"btrim{bit} ")) for bit in range(5)]
+    assert all(f"rtrim{bit} tsrc{bit} trim{bit} 1000" in lines for bit in range(5))
+    for code in range(bench.CODES):
+        levels = [swept_level(source, code) for source in sources]
+        assert levels == [level * vdd for level in bench.code_bits(code)]
+
+
+def test_fixed_code_has_no_code_source():
+    lines = bench.testbench(Run(), 18, 1.2)
+    assert not any(line.startswith(("vcode", "btrim")) for line in lines)
 
 
 def test_operating_deck_starts_from_the_live_guess():

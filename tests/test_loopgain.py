@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from satref.loopgain import combine, current_gain, loop_gain, margins, voltage_gain
+from benches import headroom_post, loops_post
+from satref.loopgain import combine, current_gain, loop_gain, margins, read_injection, read_loop_gain, voltage_gain
 
 FREQ = np.logspace(0, 9, 451)
 S = 2j * np.pi * FREQ
@@ -171,3 +172,87 @@ def test_injection_input_errors():
 
 def test_zero_voltage_ratio_is_allowed():
     assert combine([0.0], [3.0]) == pytest.approx(-1 / 5)
+
+
+def write_injection(path, freq, names, values):
+    """An ac wrdata file with a single scale and vector names, as the decks write it."""
+    header = ["frequency"] + [name for name in names for _ in range(2)]
+    columns = [freq] + [part for value in values for part in (value.real, value.imag)]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(header), comments="")
+
+
+def write_runs(folder, name, voltages, currents, freq, runs):
+    write_injection(folder / f"{name}_voltage.txt", freq, voltages, runs[:2])
+    write_injection(folder / f"{name}_current.txt", freq, currents, runs[2:])
+
+
+def test_loop_gain_from_written_runs(tmp_path):
+    admittance, g, g_reverse, y_in, y_out = amplifier_two_port(reverse=1)
+    write_runs(tmp_path, "loop", ["v(f)", "v(r)"], ["i(vf)", "i(vr)"], FREQ, injection_runs(admittance))
+    freq, gain = read_loop_gain(tmp_path / "loop_voltage.txt", ["v(f)", "v(r)"],
+                                tmp_path / "loop_current.txt", ["i(vf)", "i(vr)"])
+    assert np.allclose(freq, FREQ, rtol=1e-9)
+    assert np.allclose(gain, (g + g_reverse) / (y_in + y_out - 2 * g_reverse), rtol=1e-8)
+
+
+def test_headroom_gain_at_one_frequency(tmp_path):
+    admittance, g, g_reverse, y_in, y_out = amplifier_two_port(reverse=1)
+    probe = int(np.argmin(np.abs(FREQ - 1e4)))
+    runs = injection_runs(admittance[probe:probe + 1])
+    write_runs(tmp_path, "error_amp", headroom_post.VOLTAGES, headroom_post.CURRENTS, FREQ[probe:probe + 1], runs)
+    expected = (g + g_reverse) / (y_in + y_out - 2 * g_reverse)
+    assert headroom_post.loop_gain_db(tmp_path) == pytest.approx(20 * np.log10(abs(expected[probe])), abs=1e-6)
+
+
+def test_headroom_needs_10k_alone(tmp_path):
+    admittance = amplifier_two_port(reverse=0)[0]
+    write_runs(tmp_path, "error_amp", headroom_post.VOLTAGES, headroom_post.CURRENTS, FREQ, injection_runs(admittance))
+    with pytest.raises(ValueError, match="10000 Hz alone"):
+        headroom_post.loop_gain_db(tmp_path)
+
+
+def test_loops_figures_from_written_runs(tmp_path):
+    freq = np.logspace(0, 9, loops_post.POINTS)
+    s = 2j * np.pi * freq
+    gain = 1e3 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e7)))
+    # T_v = T_i = 2 T + 1 combine to T
+    runs = [np.ones_like(s), -(2 * gain + 1), np.ones_like(s), -(2 * gain + 1)]
+    name, voltages, currents = loops_post.LOOPS[0]
+    write_runs(tmp_path, name, voltages, currents, freq, runs)
+    figures = loops_post.loop_figures(tmp_path, name, voltages, currents)
+    assert figures["gain_error_amp_db"] == pytest.approx(60.0, abs=1e-3)
+    assert figures["gain_error_amp_10k_db"] == pytest.approx(20 * np.log10(abs(1e3 / (1 + 10j))), abs=0.02)
+
+
+def test_read_injection_errors(tmp_path):
+    path = tmp_path / "run.txt"
+    with pytest.raises(FileNotFoundError):
+        read_injection(path, ["v(f)"])
+
+    write_injection(path, FREQ[:3], ["v(f)"], [np.ones(3, dtype=complex)])
+    with pytest.raises(ValueError, match="columns"):
+        read_injection(path, ["v(g)"])
+
+    path.write_text("frequency v(f) v(f)\n")
+    with pytest.raises(ValueError, match="no frequency"):
+        read_injection(path, ["v(f)"])
+
+    path.write_text("frequency v(f) v(f)\n1e4 1 0\n1e5 1\n")
+    with pytest.raises(ValueError):
+        read_injection(path, ["v(f)"])
+
+    path.write_text("frequency v(f) v(f)\n1e4 nan 0\n")
+    with pytest.raises(ValueError, match="non-finite"):
+        read_injection(path, ["v(f)"])
+
+    path.write_text("")
+    with pytest.raises(ValueError, match="columns"):
+        read_injection(path, ["v(f)"])
+
+
+def test_runs_on_different_grids(tmp_path):
+    runs = injection_runs(amplifier_two_port(reverse=0)[0])
+    write_injection(tmp_path / "v.txt", FREQ, ["v(f)", "v(r)"], runs[:2])
+    write_injection(tmp_path / "i.txt", FREQ * 1.01, ["i(vf)", "i(vr)"], runs[2:])
+    with pytest.raises(ValueError, match="different frequencies"):
+        read_loop_gain(tmp_path / "v.txt", ["v(f)", "v(r)"], tmp_path / "i.txt", ["i(vf)", "i(vr)"])

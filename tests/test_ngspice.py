@@ -139,3 +139,32 @@ def test_run_non_zero_status(tmp_path):
 def test_run_missing_program(tmp_path):
     with pytest.raises(SimulationError, match="cannot start"):
         run(DIVIDER, tmp_path, "divider", ["vref"], program=str(tmp_path / "no-ngspice"))
+
+
+def noisy_program(tmp_path, notes):
+    """A stand-in for ngspice that writes notes to standard error and a figure to standard output."""
+    script = tmp_path / "noisy"
+    lines = "\n".join(f"echo '{note}' >&2" for note in notes)
+    script.write_text(f"#!/bin/sh\n{lines}\necho 'vref = 0.3'\n")
+    script.chmod(0o755)
+    return str(script)
+
+
+def test_run_gives_up_at_the_counted_note(tmp_path):
+    import re
+
+    from satref.ngspice import GaveUp
+
+    program = noisy_program(tmp_path, ["Note: Transient op started"] * 2 + ["Note: after"])
+    with pytest.raises(GaveUp, match="note 2"):
+        run(DIVIDER, tmp_path, "sweep", ["vref"], program=program, give_up=(re.compile("Transient op started"), 2))
+    assert (tmp_path / "sweep.err").read_text().count("Transient op started") == 2
+
+
+def test_run_below_the_count_finishes(tmp_path):
+    import re
+
+    program = noisy_program(tmp_path, ["Note: Transient op started", "Note: other"])
+    figures = run(DIVIDER, tmp_path, "sweep", ["vref"], program=program, give_up=(re.compile("Transient op started"), 2))
+    assert figures == {"vref": 0.3}
+    assert "Note: other" in (tmp_path / "sweep.err").read_text()

@@ -57,3 +57,18 @@ def test_release_needs_both_currents():
     del record[startup.KICK]
     with pytest.raises(KeyError):
         startup.release("ramp", record)
+
+
+def firing_record(levels):
+    time = np.arange(len(levels)) * 1e-6
+    return {"time": time, "v(xdut.xsu.h)": np.array(levels) * 1.1}
+
+
+@pytest.mark.parametrize("levels, expected", [
+    ([0, 0, 1, 1, 0, 0], 1),
+    ([0, 1, 0, 1, 0, 1, 0], 3),
+    ([0, 1, 0.5, 1, 0], 1),
+    ([0, 0, 0.5, 0, 0], 0),
+])
+def test_firings_count_full_swings_of_h(levels, expected):
+    assert startup.firings(firing_record(levels), 1.1) == expected
