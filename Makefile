@@ -10,7 +10,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 DRAWN := core bias_ota error_amp
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: setup trim layout model rules layout-png test pytest signoff pending datasheet sweep yield crossings ripple clean
+.PHONY: setup trim layout model rules layout-png test pytest signoff pending datasheet sweep sweep-crossings yield crossings ripple clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -54,6 +54,12 @@ datasheet: setup layout-png
 sweep: setup model
 	signoff sim signoff/satref.toml model --out build/sweep
 	$(PYTHON) -m benches.sweep build/sweep/spec/model build/signoff/satref/spec/values.csv build/sweep
+
+# the same prediction at the two crossings whose TC is largest, fast devices
+# with weak passives and slow devices with strong passives
+sweep-crossings: setup model
+	signoff sim benches/crossings.toml model --corner ff_wcs_hot,ss_bcs_cold --out build/sweep_crossings
+	$(PYTHON) -m benches.sweep build/sweep_crossings/spec/model build/signoff/satref/spec/values.csv build/sweep_crossings
 
 # Records outside CI, each ending in the tables that scripts/records.py writes
 # into doc/. The error budget's yield record gives the time per sample

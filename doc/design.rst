@@ -298,6 +298,17 @@ stopped on a point that was no equilibrium at all. Every operating point in
 the benches therefore starts with Newton from a guess of the live state
 (benches/nodeset.inc, scaled to the supply) and, where Newton fails, takes
 the end of a 10 us supply ramp as the operating point (ngspice's optran).
+The fallback ramps the sources over 10 us and runs to 100 us at a 1 us step,
+and Newton polishes its end state, so the step changes no figure. Only the
+first solve of an ngspice process starts from the guess: a second ``op`` in
+the same process can land on the dead state, so each temperature and each
+supply is solved in a process of its own. The trim codes are the exception.
+A bench-only code source drives the five trim pins through behavioural
+sources, and one dc sweep of it solves all 32 codes at 1.2 V and 27 C, each
+from the code below it. The trim search then reads that table. A code that
+is not live is solved again alone, and a sweep whose first code needed the
+transient fallback is stopped at the second one, because ngspice 45 leaves
+the sources at zero after it and every later code would need one too.
 Every bench then checks the live state (loop error, head-gate headroom and
 supply current) before it prints a figure. Start-up itself is proven only by
 the transients of the start-up bench, never by an operating point. Line
@@ -307,14 +318,18 @@ method reached the live state of the extracted netlist at ss, 1.32 V, -20 C.
 An ac or noise analysis solves its own operating point, after any check that
 a deck makes before it, so a dead or part-live second solve would pass
 unseen (it gives almost no ripple at VREF). The supply rejection at 10 kHz is
-therefore measured on a transient with 5 mV of 10 kHz ripple on the supply,
-and the live state is checked at every sample of that record. The post script
-takes the 10 kHz components of VDD and VREF over whole periods after the
-first, requires the second and third periods to agree within 1%, and gives
-the rejection over both. At slow_hot, 85 C, 10 and 20 mV of ripple read 0.04
-and 0.19 dB below the small-signal figure, and 5 mV reads 0.01 dB below it.
-The ac curve of the datasheet is kept, and the post script refuses it unless
-it meets the transient's figure within 0.5 dB at 10 kHz.
+therefore measured on a transient with 5 mV of 10 kHz ripple on the supply.
+The post script takes the 10 kHz components of VDD and VREF over whole
+periods after the first, requires the second and third periods to agree
+within 1%, and gives the rejection over both. At slow_hot, 85 C, 10 and 20 mV
+of ripple read 0.04 and 0.19 dB below the small-signal figure, and 5 mV reads
+0.01 dB below it. The same record gives the live state as figures of its
+own (the largest loop error, the smallest head-gate drop, the lowest and
+highest supply current), and so does the gap between the ac curve of the
+datasheet and the transient's figure at 10 kHz. Each has its own row with
+the live-state limits (5 mV, 0.25 V, 3 to 30 uA) and 0.5 dB for the gap, so
+a part that is not live fails a row with its figure rather than giving no
+figure at all.
 
 The noise analysis keeps no node voltages of its operating point, but the
 kit's MOS keep their operating-point values after it. The noise bench prints

@@ -334,3 +334,48 @@ fit of the copy loss mc came out at -1e-4 at fast. A copy that grows with the
 square of the current let the network find a second solution at 1e28 A at
 85 C, and the model's difference read 1.8e67 mV. mc is now held at zero or
 more, which moves nothing measurable (fast: 0.60 mV, 54 ppm/C).
+
+A second operating point in one process found the dead state
+-------------------------------------------------------------
+
+To save the setup of a process, we first solved the TC bench's eight
+temperatures in one ngspice process, with ``option temp`` and ``op`` in
+turn. At slow, 1.1 V, code 8, five of the eight solves came back with no
+supply current at all (VREF near 0 V) and no note of a fallback. Repeating
+``op`` at the same temperature, or after an ``alter`` of a trim source, did
+the same at slow, -20 C, while the first solve of the process was live every
+time. Only the first solve of a process starts from the live-state guess, so
+each temperature and each end of the range is still solved in its own
+process. A dc sweep is the exception: each point starts from the one before
+it, so the trim codes are swept in one process (a bench-only code source
+drives the five pins through behavioural sources), and every code is checked
+live.
+
+The code sweep stuck in transient operating points
+--------------------------------------------------
+
+At slow_hot, sample 20, Newton from the guess fails at 1.2 V, 27 C and the
+first code took ngspice's transient operating point. ngspice 45 leaves the
+sources at zero after it, so every later code of the sweep failed Newton too
+and took its own transient operating point: 471 s for one trim, against 65 s
+for the seven codes of the search solved one process each. The sweep now
+stops at the second transient operating point, and the codes that the search
+asks for are then solved one process each, as before. The transient
+fallback also runs at a 1 us step instead of 0.1 us, because Newton polishes
+its end state: at slow, -20 C the node voltages agree within 3 nV and the op
+takes 3.2 s instead of 6.8 s.
+
+A coarse start step hid a ring
+------------------------------
+
+We tried a 0.5 us maximum step for the starts, with breakpoints that held
+the judged last 10 us at 0.1 us, on the copy whose error-amplifier tail is
+four times wider (tests/cases/tried, schematics, tt, 1.1 V, -20 C). At a
+0.1 us step that copy rings 1.9 mV peak to peak between 140 and 150 us, and
+the ring decays by about 15% every 20 us. At 0.5, 0.25 and 0.2 us it had
+vanished by 60 to 80 us, so the fine window had nothing left to see. The
+starts keep 0.1 us from start to end. We also tried reltol 1e-3 at 0.1 us.
+It kept the ring within 5%, but on the copy without the hold device the ramp
+start fired 10 and 1 times instead of 16 and 18 (slow, -20 C, samples 1 and
+2), so reltol stays 1e-4.
+KLU, which solves the same points, is what makes the starts faster.
