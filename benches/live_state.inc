@@ -1,6 +1,4 @@
-* live-state check on the current plot
-* satref/live.py reads these four limits from this file, so keep each on its
-* own "set NAME = VALUE" line.
+* live-state check on the current plot, its limits read by satref/live.py too
 set max_loop_mv = 5
 set min_gate_drop_v = 0.25
 set min_supply_ua = 3

@@ -17,13 +17,10 @@ BAND = 0.01
 # the ramp.
 MAX_STEP = 1e-6
 
-# Where the first start-up cell held a cold core on a 10 ms ramp (tt, 1.1 V,
-# -20 C): injector on, g 0.385 V below VDD and held there by the error
-# amplifier's load. That point was an equilibrium, which a transient with
-# fine steps leaves but one with 10 us steps kept, so Newton is started there
-# too and must find the live core. From there the divider was seen to land
-# 0.6 to 1.5% off with the core live (slow corner), so the ramps are judged
-# against the operating point from the live guess.
+# Newton is also started at the cold equilibrium of an earlier start-up cell
+# (design notes on failures) and must find the live core. Newton from there
+# can land the divider 0.6 to 1.5% off with the core live, so each ramp is
+# judged against the operating point from the live guess.
 FALSE_STATE = (".nodeset v(xdut.g)={vdd-0.385} v(xdut.x)=0.143 v(xdut.z)=0.16 "
                "v(xdut.a)=0.17 v(xdut.pb)=0.34 v(xdut.nb)=0.207 v(xdut.q)=0.16 v(xdut.p)=0.052 "
                "v(xdut.cg)=0.172 v(xdut.xea.o1)=0.378 v(xdut.xsu.s)=0.05 v(xdut.xsu.h)={vdd}")

@@ -7,8 +7,9 @@ for the ways in which it could miss the specification. Each failing case is
 kept here with its fix and the test or run that covers it. The review was
 made before design work, again afterwards on three further cases, on the
 second revision (the composite pair, the layout and the model, cases 15 to
-18), and on the design as built and its third revision (cases 19 to 30,
-below the crossings). Runs named ``signoff sim`` use ``signoff/satref.toml``
+18), on the design as built and its third revision (cases 19 to 30,
+below the crossings), and on the fourth revision, which brings the
+sign-off's cost down (cases 31 to 37, at the end). Runs named ``signoff sim`` use ``signoff/satref.toml``
 and are recorded with their result, and rows judged by ``signoff run`` are
 named by row.
 
@@ -99,7 +100,7 @@ devices against weak (wcs) and strong (bcs) passives at both temperature
 ends, every crossing at 1.1 V on nominal devices. ``make crossings`` runs
 ``signoff sim benches/crossings.toml trim tc loops psrr startup line
 settle`` on the extracted core and amplifiers and then writes the tables
-below from the run's values with doc/records.py. The crossing configuration
+below from the run's values with scripts/records.py. The crossing configuration
 sets no limit on its rows, so a crossing that misses is recorded and the
 run goes on, while a bench that gives no value stops the target. The trim
 bench checks the live state of every operating point it takes. With eight
@@ -217,8 +218,8 @@ as the table says, and 25 and 29 wait for the power-down pin.
                                                                 mV. The datasheet claims 1% at 27 C and states
                                                                 the range figures that the record counted
 22  The yield target ran at the corners' own          medium    Both targets pass the conditions they record,   ``make crossings`` and ``make yield``; the
-    conditions, and the crossing and yield tables               and end in doc/records.py, which writes the     record script's tests on small values files
-    are typed by hand                                           crossing and yield tables from the runs'
+    conditions, and the crossing and yield tables               and end in scripts/records.py, which writes     record script's tests on small values files
+    are typed by hand                                           the crossing and yield tables from the runs'
                                                                 values.csv. A missing value, a missing sample
                                                                 or an unreadable line stops it.
 23  The PSRR and noise figures come from a solve      medium    The rejection comes from a transient with 5 mV  ``psrr`` at every corner, within 0.02 dB of
@@ -257,4 +258,54 @@ as the table says, and 25 and 29 wait for the power-down pin.
                                                                 pays about 6 degrees of margin, and the error
                                                                 amplifier's tail went to 0.3 uA to keep it
                                                                 (design notes on failures)
+==  ================================================  ========  ==============================================  ===========================================
+
+Revision 4: the sign-off's cost
+-------------------------------
+
+Revision 4 changes no circuit. It brings the sign-off back within its time
+budget with every sample, corner, supply and temperature kept, and counts
+the accuracy over the range per part. Its review found seven cases. Cases
+31 to 35 are closed, 36 waits for the drawn start-up cell, and 37 is
+counted here and taken up by the next revision. The figures come from the
+clean-clone runs before and after the change (README, sign-off cost).
+
+==  ================================================  ========  ==============================================  ===========================================
+#   Failing case                                      Severity  Fix, or reason for none                         Covered by
+==  ================================================  ========  ==============================================  ===========================================
+31  Seven trim operating points a run, each its own   high      Closed. A bench-only code source drives the     The search's known-answer tests on the
+    process; one process with alter and reset saves             trim pins, and one dc sweep in one process      table; a test that the swept pins follow
+    little, and a batch deck cannot follow a                    solves all 32 codes from the live state of the  the bits of every code; codes identical in
+    bisection                                                   code below; the tested search reads that        524 runs and trimmed outputs within 6.7 uV
+                                                                table. A second op in one process (alter or a   of the run before (Sign-off cost)
+                                                                new temperature) was seen to land on the dead
+                                                                state, so nothing but the sweep shares a
+                                                                process (design notes on failures)
+32  The levers counted by bench span give about 40    medium    Closed. The budget is kept in core-seconds      The profile and the CI time in the README:
+    minutes, not 35; the rows cost core-seconds and             from a profile of each run, bench by bench and  the rows fell from 18,346 to 9,199
+    the faults their own span                                   fault by fault                                  core-seconds and the faults from 773 to 290
+                                                                                                                s
+33  A 0.5 us start step damps a ring near the core    medium    Closed. The tried copy with a four times wider  Own rows startup_firings and
+    loop's crossover, and chatter that ends before              error-amplifier tail rings at 0.1 us and had    startup_firings_release; the record of the
+    140 us passes at any step                                   lost the ring by 60 to 80 us at 0.2, 0.25 and   tried copies (Sign-off cost). slow_hot, 1.1
+                                                                0.5 us, so the starts keep 0.1 us throughout;   V, -20 C, sample 34 fires twice on its ramp
+                                                                reltol 1e-3 changed the chatter count and was   start, as it did before, and is listed as a
+                                                                dropped. Every start is held to one firing      miss
+34  The yield record counts part-conditions, and      medium    Closed. One trim a part and its four range      ``make yield`` (the error budget's yield
+    zero of 60 bounds the rate only at 4.9%                     ends from the same run; a part counts inside    record) and the record script's tests
+                                                                only at all four; k of n with the one-sided
+                                                                95% bound
+35  Faults aimed at the shortest row; a fault         low       Closed. The model fault stays on model_tc. The  Planted faults: divider_r2p_width by
+    re-aimed at a bench that refuses a dead solve               psrr bench now gives its figures on every       model_tc (472 to 550 ppm/C),
+    becomes an error                                            record, so the single pull-down fails psrr_10k  startup_single_pulldown by psrr_10k (10.6
+                                                                itself at -20 C                                 to 12.4 dB at -20 C),
+                                                                                                                startup_pulldown_release by startup_release
+                                                                                                                (3213 to 3648 nA)
+36  The release figure reads the injector and kick    medium    Open until the start-up cell is drawn           startup_release and startup_ramps_release,
+    by schematic device names, which an extracted                                                               then on the extracted cell
+    start-up cell renumbers
+37  At the crossings ff with wcs and ss with bcs the  medium    Counted. The yield record counts parts over     ``make yield`` and ``make sweep-crossings``
+    box TC is 125 and 95 ppm/C, and parts leave 1%              the range at the corners, and the model's       (error budget, prediction from the model)
+    at one end with every row met                               prediction runs at both crossings. The lower
+                                                                TC itself is the next revision's
 ==  ================================================  ========  ==============================================  ===========================================

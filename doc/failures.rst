@@ -379,3 +379,20 @@ It kept the ring within 5%, but on the copy without the hold device the ramp
 start fired 10 and 1 times instead of 16 and 18 (slow, -20 C, samples 1 and
 2), so reltol stays 1e-4.
 KLU, which solves the same points, is what makes the starts faster.
+
+A ramp start that fires the injector twice
+------------------------------------------
+
+The firings row, new with the cheaper start-up bench, holds every start to
+one firing of the injector. At slow_hot, 1.1 V, -20 C, sample 34 fires twice
+on the dead-rail ramp (both clean-clone runs of this revision, and the same
+count in the run before the row existed). With VDD at 0.78 V, 7.1 us into
+the 10 us ramp, the core draws enough current to pull the sense node up, h
+falls from 0.77 V to 0.327 V and the injector lets go. The core then loses
+that current while the rail is still rising, the sense node falls and h
+climbs past 0.77 V again at 10.1 us. From 7.5 to 13 us h also rings near
+1 MHz between 0.65 and 0.8 V while the injector holds g, and the core
+releases the injector for good at 15.6 us. The output rises without a dip
+and settles 0.70% from the part's trim. The cause of the early release and
+of the ring in h is not yet found, so the start-up cell is unchanged and
+the row stands in signoff/pending with its figure.

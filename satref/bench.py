@@ -132,7 +132,7 @@ PROBES = {"vref": "v(vref)", "vx": "v(xdut.x)", "vz": "v(xdut.z)", "vg": "v(xdut
 def checked_figures(deck, run, name, vdd):
     """Run a deck whose control block ends in an op, check the state, return its probes."""
     end = deck.index(".endc")
-    deck = deck[:end] + probe_lines() + deck[end:]
+    deck = deck[:end] + probe_lines() + ["print " + " ".join(PROBES)] + deck[end:]
     figures = ngspice.run("\n".join(deck) + "\n", run.folder, name, list(PROBES))
     check(figures, vdd, name)
     return figures
@@ -229,10 +229,9 @@ def live_probes(text):
     return LiveProbes(*pairs[0], heads[0], supplied)
 
 
-def probe_lines(suffix=""):
-    """Control lines that print every probe of the last solve, each name ending in suffix."""
-    lines = [f"let {key}{suffix} = {vector}" for key, vector in PROBES.items()]
-    return lines + ["print " + " ".join(key + suffix for key in PROBES)]
+def probe_lines():
+    """Control lines that keep every probe of the last solve under its key."""
+    return [f"let {key} = {vector}" for key, vector in PROBES.items()]
 
 
 def solve_alone(run, code, vdd, temp, name):
@@ -261,8 +260,7 @@ class CodeTable:
         guess = [f".param vdd={self.vdd:g}", f".include {NODESET}"]
         deck = testbench(self.run, None, self.vdd, extra=guess)
         deck += [".control", f"option temp={self.temp}", OPTRAN, f"dc vcode 0 {CODES - 1} 1",
-                 *[f"let {key} = {vector}" for key, vector in PROBES.items()],
-                 "set wr_singlescale", "set wr_vecnames",
+                 *probe_lines(), "set wr_singlescale", "set wr_vecnames",
                  f"wrdata {self.name}.txt " + " ".join(PROBES), ".endc", ".end"]
         try:
             ngspice.run("\n".join(deck) + "\n", self.run.folder, self.name, [], give_up=self.TRANSIENT_OP)
@@ -279,7 +277,7 @@ class CodeTable:
             try:
                 check(figures, self.vdd, f"{self.name}, code {code}")
             except CheckError as failure:
-                print(f"# {failure}; solved again from the guess")
+                print(f"# {failure}; solved alone if the search asks for it")
                 continue
             solved[code] = figures
         return solved

@@ -95,14 +95,13 @@ class GaveUp(SimulationError):
 
 
 def _follow(process, err, give_up):
-    """Copy standard error to err; stop the process at the count'th note matching the pattern."""
-    pattern, count = give_up
+    """Copy standard error to err; stop the process at the count'th note matching give_up's pattern."""
     seen = 0
     for line in process.stderr:
         err.write(line)
-        if pattern.search(line):
+        if give_up and give_up[0].search(line):
             seen += 1
-            if seen >= count:
+            if seen >= give_up[1]:
                 process.kill()
                 process.wait()
                 return line.strip()
@@ -140,17 +139,12 @@ def run(deck_text, folder, name, figures=None, env=None, program="ngspice", give
     # Figures come from standard output alone, because ngspice writes its
     # notes to standard error and the two can interleave inside one line.
     err_path = folder / f"{name}.err"
-    stopped = None
     try:
         with open(log_path, "w") as log, open(err_path, "w") as err:
-            if give_up is None:
-                completed = subprocess.run([program, "-b", deck_path.name], cwd=folder, env=environment,
-                                           stdin=subprocess.DEVNULL, stdout=log, stderr=err)
-            else:
-                completed = subprocess.Popen([program, "-b", deck_path.name], cwd=folder, env=environment,
-                                             stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.PIPE,
-                                             text=True, errors="replace")
-                stopped = _follow(completed, err, give_up)
+            process = subprocess.Popen([program, "-b", deck_path.name], cwd=folder, env=environment,
+                                       stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.PIPE,
+                                       text=True, errors="replace")
+            stopped = _follow(process, err, give_up)
     except FileNotFoundError:
         raise SimulationError(f"cannot start '{program}'; is ngspice on the PATH?") from None
     if stopped is not None:
@@ -158,9 +152,9 @@ def run(deck_text, folder, name, figures=None, env=None, program="ngspice", give
     text = log_path.read_text(errors="replace")
 
     errors = find_errors(text) + find_errors(err_path.read_text(errors="replace"))
-    if completed.returncode != 0:
+    if process.returncode != 0:
         detail = "; ".join(errors[:5]) or "no error line in the log"
-        raise SimulationError(f"ngspice exited with status {completed.returncode} on {deck_path} ({detail}); see {log_path}")
+        raise SimulationError(f"ngspice exited with status {process.returncode} on {deck_path} ({detail}); see {log_path}")
     if errors:
         shown = "\n  ".join(errors[:5])
         more = f"\n  ... {len(errors) - 5} more" if len(errors) > 5 else ""

@@ -104,13 +104,47 @@ def profile_text(folder, cores):
     return "\n\n".join(parts) + "\n"
 
 
+def side_by_side(before, after):
+    """One markdown table of the rows and faults of two runs of one configuration."""
+    before, after = Path(before), Path(after)
+    old = {span.name: span for span in bench_spans(before / "spec")}
+    new = {span.name: span for span in bench_spans(after / "spec")}
+    lines = []
+    for name in sorted(set(old) | set(new), key=lambda name: -(old[name].core_seconds if name in old else 0)):
+        cells = [name]
+        for spans in (old, new):
+            span = spans.get(name)
+            cells += [str(span.runs), f"{span.median:.1f}", f"{span.core_seconds:.0f}"] if span else ["", "", ""]
+        lines.append(cells)
+    totals = [sum(span.core_seconds for span in spans.values()) for spans in (old, new)]
+    lines.append(["all rows", "", "", f"{totals[0]:.0f}", "", "", f"{totals[1]:.0f}"])
+    faults = [{name: (span, runs) for name, span, runs in fault_spans(folder / "faults")} for folder in (before, after)]
+    for name in sorted(set(faults[0]) | set(faults[1])):
+        cells = [f"fault {name}"]
+        for found in faults:
+            span, runs = found.get(name, (None, []))
+            median = f"{statistics.median(runs):.1f}" if runs else ""
+            cells += [str(len(runs)), median, f"{sum(runs):.0f} ({span:.0f} s span)"] if span is not None else ["", "", ""]
+        lines.append(cells)
+    checks = [check_seconds(folder / "report.json") for folder in (before, after)]
+    for check in ("spec", "faults"):
+        lines.append([f"{check} check, wall", "", "", f"{checks[0].get(check, 0):.0f} s", "", "",
+                      f"{checks[1].get(check, 0):.0f} s"])
+    header = ["Bench", "Runs", "Median (s)", "Core-seconds", "Runs after", "Median after (s)", "Core-seconds after"]
+    return table(header, lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", type=Path, help="build/signoff/NAME of each configuration")
     parser.add_argument("--cores", type=int, default=8)
+    parser.add_argument("--before", type=Path, help="the same configuration's folder of an earlier run, set beside the first folder")
     arguments = parser.parse_args(argv)
     try:
-        print("\n".join(profile_text(folder, arguments.cores) for folder in arguments.folders))
+        if arguments.before:
+            print(side_by_side(arguments.before, arguments.folders[0]))
+        else:
+            print("\n".join(profile_text(folder, arguments.cores) for folder in arguments.folders))
     except ProfileError as failure:
         raise SystemExit(f"profile: {failure}") from None
 

@@ -43,6 +43,16 @@ def test_profile_text_orders_benches_by_cost(tmp_path):
     assert "| one | 1 | 4.0 | 4 |" in text
 
 
+def test_side_by_side_sets_each_run_in_its_own_columns(tmp_path):
+    before = signoff_folder(tmp_path / "before")
+    after = signoff_folder(tmp_path / "after")
+    run_folder(after / "spec" / "startup" / "tt_sample_4", 100, 101)
+    text = profile.side_by_side(before, after)
+    assert "| startup | 3 | 20.0 | 90 | 4 | 15.0 | 91 |" in text
+    assert "| fault one | 1 | 4.0 | 4 (4 s span) | 1 | 4.0 | 4 (4 s span) |" in text
+    assert "| spec check, wall |  |  | 75 s |  |  | 75 s |" in text
+
+
 def test_profile_fails_on_a_missing_report(tmp_path):
     folder = signoff_folder(tmp_path)
     (folder / "report.json").unlink()

@@ -170,9 +170,10 @@ is on the list in signoff/pending.
 | `make rules` | runs the project's own LU.b and wide-metal spacing check on the drawn cells |
 | `make test` | installs the Python packages, runs the unit tests and the rule check, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges and writes doc/crossings_table.rst from their values (outside CI) |
-| `make yield` | counts fixed-seed samples of the trimmed output at 27 C and at both rails and temperature ends, of the dead-rail start at slow_hot and of the 10 ms supply ramp, and writes doc/yield_table.rst from their values (outside CI; the sample counts are make variables, see the error budget) |
+| `make yield` | counts fixed-seed parts, each trimmed once and simulated at 1.1 V, 27 C and at both rails and temperature ends, the dead-rail starts at slow_hot and the 10 ms supply ramp, and writes doc/yield_table.rst from their values (outside CI; the counts are make variables, see the error budget) |
 | `make ripple` | runs the 2.4 GHz supply-ripple record at every corner, about 20 minutes a corner (outside CI; its last run is in the design review) |
 | `make sweep` | fits the model at every corner and writes VREF at every code over temperature, with the trimmed spread it predicts (outside CI, after a `signoff run`) |
+| `make sweep-crossings` | the same at the crossings ff with wcs passives and ss with bcs passives (outside CI, after a `signoff run`) |
 | `make datasheet` | redraws the datasheet's plots from the logs of the last `signoff run` |
 
 CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
@@ -187,6 +188,6 @@ CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
 | benches/ | ngspice decks and the sign-off command benches |
 | satref/ | measurement code: trim search, box-method TC, loop gain, waveforms, ngspice runner, model fit, spread prediction |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code and the record script, their small inputs in tests/cases/, and the planted faults in tests/faults/ |
-| scripts/ | the datasheet's plot script and the network plan of the operating point |
-| doc/ | datasheet, design notes, plots, and the record script with the tables it writes |
+| tests/ | unit tests of the measurement code and the scripts, their small inputs in tests/cases/ (with the copies that chatter or ring in tests/cases/tried/), and the planted faults in tests/faults/ |
+| scripts/ | the datasheet's plot script, the network plan of the operating point, the script that writes the crossing and yield tables, and the run profile and comparison scripts |
+| doc/ | datasheet, design notes, the sign-off cost, plots, and the tables that the record script writes |
