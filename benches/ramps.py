@@ -21,6 +21,10 @@ MAX_STEP = 1e-6
 # (design notes on failures) and must find the live core. Newton from there
 # can land the divider 0.6 to 1.5% off with the core live, so each ramp is
 # judged against the operating point from the live guess.
+# The yield record's ramps leave the check out: it belongs to the design, not
+# to each part (at slow_hot, 85 C, part 21, Newton from there finds no
+# solution at all).
+NO_FALSE_STATE = "--no-false-state"
 FALSE_STATE = (".nodeset v(xdut.g)={vdd-0.385} v(xdut.x)=0.143 v(xdut.z)=0.16 "
                "v(xdut.a)=0.17 v(xdut.pb)=0.34 v(xdut.nb)=0.207 v(xdut.q)=0.16 v(xdut.p)=0.052 "
                "v(xdut.cg)=0.172 v(xdut.xea.o1)=0.378 v(xdut.xsu.s)=0.05 v(xdut.xsu.h)={vdd}")
@@ -43,7 +47,8 @@ def false_state(run, code):
 
 def main():
     run = bench.Run.from_environment()
-    cases = sys.argv[1:] or list(RAMPS)
+    arguments = sys.argv[1:]
+    cases = [argument for argument in arguments if argument != NO_FALSE_STATE] or list(RAMPS)
     unknown = sorted(set(cases) - set(RAMPS))
     if unknown:
         raise SystemExit(f"unknown ramp cases: {', '.join(unknown)}")
@@ -53,7 +58,8 @@ def main():
     print(f"code = {code}")
     print(f"vsettled_mv = {settled * 1e3:.4f}")
 
-    false_state(run, code)
+    if NO_FALSE_STATE not in arguments:
+        false_state(run, code)
 
     errors, currents = [], []
     for case in cases:

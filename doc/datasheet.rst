@@ -4,8 +4,10 @@ satref datasheet
 satref is a 300 mV voltage reference for IHP SG13G2, made of sg13_lv MOS,
 rppd resistors and MIM capacitors only. It runs from 1.1 to 1.32 V and from
 -20 to 85 C, and after one trim at 27 C and 1.2 V it holds 300 mV within 1%
-at 27 C. How many parts stay within 1% over the whole supply and temperature
-range is counted in the yield record of the error budget. It is meant to
+at 27 C. Over the whole supply and temperature range every part counted at
+tt and slow stays within 1%, but about one in thirteen parts at fast and one
+in eight at slow_hot leaves it at one end (Accuracy over the range, below).
+It is meant to
 feed the LDO and the bias generator of a 2.4 GHz radio. The circuit is a
 low-voltage bandgap on a modified beta multiplier: a PTAT current from a
 grounded-source NMOS pair is mirrored into a resistor and summed with the
@@ -177,6 +179,34 @@ Temperature and spread
 .. image:: vref_temperature.png
 .. image:: vref_untrimmed.png
 
+Accuracy over the range
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each part is trimmed once at 1.2 V and 27 C and then run at both rails and
+both temperature ends. A part counts within 1% only when it lies inside 297
+to 303 mV at all four. The counts come from ``make yield`` (300 fixed-seed
+parts a corner, extracted core and amplifiers, 47 minutes on 8 cores; error
+budget, yield record), and the bound is the one-sided 95% upper bound on
+the fraction outside.
+
+========  ======================  =====================  =========  ===========
+Corner    Within 1%, 1.1 V, 27 C  Within 1% at all ends  95% bound  Lowest part
+========  ======================  =====================  =========  ===========
+tt        300 of 300              300 of 300             0.99%      297.64 mV
+slow      300 of 300              300 of 300             0.99%      297.30 mV
+fast      300 of 300              277 of 300             11%        296.51 mV
+slow_hot  300 of 300              264 of 300             16%        296.19 mV
+========  ======================  =====================  =========  ===========
+
+The Verilog-A model, fitted at each corner in the same way and trimmed at
+each corner's own supply, predicts 6.5% of parts beyond 1% at fast and
+5.1% at slow_hot over -20 to 85 C (``make sweep``, 100,000 parts a corner,
+31 s on 8 cores), fewer than the count, because it gives every part the
+corner's TC and one supply. At the crossing of ff devices with wcs passives
+it predicts 72% (``make sweep-crossings``, box TC 136 ppm/C). The accuracy
+after the 27 C trim is therefore 1% at 27 C for every part and over the
+range at tt and slow, and not yet at fast, slow_hot and the crossings.
+
 Start-up
 --------
 
@@ -244,7 +274,10 @@ Unmet figures
 Figure                                               Limit       Best
 ===================================================  ==========  ===========
 Output noise, 10 Hz to 100 kHz (stretch)             60 uVrms    86.8 uVrms
+Injector firings in a start (own row)                1           2
 ===================================================  ==========  ===========
 
 Every other row of the specification is met at the four corners in the
-sign-off run.
+sign-off run. The firings row is our own: one part of 320 (slow_hot, -20 C)
+fires the injector twice while the supply ramps and still settles 0.70%
+from its trim.

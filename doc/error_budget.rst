@@ -93,88 +93,55 @@ Yield beyond 40 samples
 
 Forty samples say little about yield, so ``make yield`` counts more parts
 with fixed seeds. Its configuration includes the sign-off configuration, so
-the same cells are drawn and extracted. It runs four cases:
+the same cells are drawn and extracted. It runs three cases:
 
-* the trimmed output at 1.1 V and 27 C, 300 samples a corner, counted inside
-  297 to 303 mV.
-* the trimmed output of the first parts of the same draw at 1.1 and 1.32 V
-  and at -20 and 85 C at every corner, counted within 3 mV (1% of 300 mV) of
-  the same part's output at its 1.2 V, 27 C trim, and inside 297 to 303 mV.
+* 300 parts at every corner. The range bench trims each part once at 1.2 V
+  and 27 C and then solves its output at 1.1 V and 27 C and at the four ends
+  of the range (1.1 and 1.32 V, -20 and 85 C), each from the live-state guess
+  in a process of its own. A part counts inside 297 to 303 mV over the range
+  only when it is inside at all four ends.
 * 300 dead-rail and live-rail starts at slow_hot, 1.1 V, at -20 and at 85 C,
-  counted within 3% of each part's own trim.
+  counted within 3% of each part's own trim. The start-up bench trims each
+  part again, and the record checks that it finds the code and the output of
+  the range run.
 * the 10 ms supply ramp on 40 samples at slow_hot, 1.1 V, at -20 and at
   85 C, where the ramps of the sign-off run reach their settled band latest,
   counted within 1% of each part's operating point at the design code.
 
-The trim bench searches the code at 1.2 V and 27 C and then prints the output
-at the run's supply and temperature, together with the output at the trim
-(``vtrim_mv``) and the change from it (``drift_mv``). A part keeps its seed
-in every run, so the record checks that each part lands on the same code and
-the same trimmed output in the 27 C run and at every rail and temperature
-end. At the end doc/records.py writes the tables below from the runs'
-values. A part that changed between runs, a missing value, a missing sample
-or a line it cannot read stops it, so the tables are whole or not written.
+Beside each count stands the one-sided 95% upper bound on the fraction of
+parts outside (Clopper-Pearson): no part outside of 300 bounds it at 0.99%.
+scripts/records.py writes the tables below from the runs' values. A part
+that changed between runs, a missing value, a missing sample or a line it
+cannot read stops it, so the tables are whole or not written.
 
-Sample counts
-~~~~~~~~~~~~~
-
-We timed each bench from its run folders on a few samples at every corner
-and condition of the target, with two runs at a time on the shared 8-core
-machine: ``make yield YIELD_SAMPLES=3 RANGE_SAMPLES=3 START_SAMPLES=3
-RAMP_SAMPLES=3 JOBS=2`` (16 min 54 s) and, for the range case,
-``signoff sim benches/yield.toml trim --samples 10 --corner
-tt,slow,fast,slow_hot --at vdd=1.1,1.32 --at temp=-20,85`` (160 sample
-runs, 19 min 10 s). Each run is one ngspice process, so the core-minutes
-below divided by 8 give the time on 8 cores.
-
-===========================  ============  ===========  =========  ============
-Case                         Time a run    Runs a part  Parts      Core-minutes
-===========================  ============  ===========  =========  ============
-trimmed output, 27 C         8.2 s         4            300        164
-trimmed output, range        13.5 s        16           60         216
-dead-rail start, slow_hot    24.5 s        2            300        245
-10 ms ramp, slow_hot         53 s          2            40         71
-all                                                                696
-===========================  ============  ===========  =========  ============
-
-Every rail and temperature end searches the code again, so a range run
-costs as much as a 27 C run. The range case's time a run is the mean over
-the 160 runs and includes one long run. At slow, 1.32 V, -20 C, sample 2
-took 9 min 45 s (9 min 7 s in the first timing run), nearly all of it in the
-one operating point of its trimmed output, which ngspice solves as a
-transient operating point. Every other run took 19 s or less (9.9 s on
-average). One such part in 160 runs is a thin estimate, so the range case
-keeps some margin.
-
-The fixed cases take 480 core-minutes, 60 minutes on 8 cores, which leaves
-about 30 minutes for the range case. We chose 60 parts a corner
-(``RANGE_SAMPLES = 60``), 696 core-minutes in all or about 87 minutes on
-8 cores. The range record does not reach 300 parts: 300 parts at both rails
-and both temperature ends at every corner would take about 1,080
-core-minutes on their own and the whole target about 195 minutes on 8
-cores. Note that the last 300-sample record of the trimmed output and the
-hot start took 47 min 40 s on 8 cores for runs that our per-run times put at
-about 31 minutes, so on a busy machine the target may run up to half as long
-again.
-
-The tables below hold the last run of the target, and their first lines
-give its sample counts. That run was shortened to fit beside the other work
-of the third revision's landing: ``make yield JOBS=8 YIELD_SAMPLES=100
-RANGE_SAMPLES=10 START_SAMPLES=40 RAMP_SAMPLES=10``, on the clone of the
-clean-clone CI run of the third revision as built, after that run (24 min
-37 s on 8 cores). It is therefore no record of 300 parts: 100 parts a corner
-at 27 C, 10 at each rail and temperature end, and 40 starts and 10 ramps at
-each end of slow_hot. The full counts remain the target's defaults and have
-not been run on this operating point.
+Its last run was ``make yield JOBS=8`` with its defaults (300 parts a
+corner, 300 starts and 40 ramps at each end), on the netlists of the fourth
+revision after its clean-clone CI runs. The range case took 23 min (1,200
+runs, 181 core-minutes), the starts 18 min (600 runs, 143 core-minutes) and
+the ramps 6 min (80 runs, 48 core-minutes), 47 minutes on 8 cores in all.
+The first attempt stopped in its ramp case. At slow_hot, 85 C, part 21, the
+ramps bench's check that Newton started at the cold equilibrium of an
+earlier start-up cell finds the live core found no solution at all (the
+transient fallback of that op stopped with "timestep too small"). That check
+belongs to the design, and the sign-off runs it on nominal devices at every
+corner, so the record's ramps leave it out (``--no-false-state``) and were
+run again.
 
 .. include:: yield_table.rst
 
-In this run every part at every corner, rail and temperature end stays within
-1% of its own trim (worst -2.44 mV, slow_hot, 1.1 V, -20 C, sample 6). One
-part leaves 297 to 303 mV: fast, 1.1 V, 85 C, at 296.98 mV. In the timing
-runs on the second revision's sizes two parts had already left a window at
-1.1 V and 85 C (tt, sample 3, at 296.91 mV, and slow_hot, sample 9, moved by
--3.03 mV from its trim). Every start and every 10 ms ramp settles.
+At 1.1 V and 27 C all 1,200 parts lie inside 297 to 303 mV. Over the range
+every part at tt and slow stays inside at all four ends, but 23 of 300 parts
+at fast (7.7%, at most 11% at 95%) and 36 of 300 at slow_hot (12%, at most
+16%) leave 297 to 303 mV at one end or more. The lowest are 296.51 mV
+(fast, 1.1 V, 85 C, part 226) and 296.19 mV (slow_hot, 1.1 V, -20 C, part
+294). Against the plan for accuracy over the range, which leaves each part
+1.5 mV of drift from its 27 C trim to either end, 300 parts at tt, 280 at
+slow, 71 at fast and 1 at slow_hot stay within it. Every start settles
+within 3% of its part's trim (worst 0.91%). The injector fires at most once
+a start in 599 of the 600 runs, and twice in the ramp start of part 34 at
+-20 C, as in the sign-off run. Every 10 ms ramp settles within 1% (worst
+0.0042%). The datasheet
+states these counts as the accuracy over the range.
 
 Prediction from the model
 -------------------------
@@ -189,22 +156,30 @@ quadrature, 0.85% of 300 mV), scales the model's output at every code by
 trims each at 27 C to the nearest code, and follows it over temperature at
 that code. Mismatch thus moves every code and temperature alike, and the
 trim is taken at each corner's own supply, because the model holds the
-supply of its fit. Its last run, after the clean-clone CI run of the third
-revision, gave:
+supply of its fit. ``make sweep-crossings`` does the same at the two
+crossings whose TC the crossing record puts highest, ff devices with wcs
+passives and ss devices with bcs passives, both at 1.1 V. The model card of
+ss with bcs passives at 1.1 V is the slow_hot card, because the card does
+not depend on the corner's temperature, so that crossing repeats the
+slow_hot line. Their last runs, on the fourth revision's netlists with the
+shares of its clean-clone CI run (31 s each on 8 cores), gave the same
+corner figures as after the third revision:
 
-========  =================  ==========  ===================  ==============  ===============  ========
-Corner    VREF at 27 C,      Box TC,     Trimmed at 27 C      Outside 297 to  Worst part,      Codes
-          code 0 to 31 (mV)  any code                         303 mV          -20 to 85 C
-========  =================  ==========  ===================  ==============  ===============  ========
-tt        261.06 to 347.02   23.5 to     298.52 to 301.48 mV  0 of 100,000    0.75% off        12 to 20
+========  =================  ===========  ===================  ==============  ================  ========
+Corner    VREF at 27 C,      Box TC,      Trimmed at 27 C      Outside 297 to  Worst part,       Codes
+          code 0 to 31 (mV)  any code                          303 mV          -20 to 85 C
+========  =================  ===========  ===================  ==============  ================  ========
+tt        261.06 to 347.02   23.5 to      298.52 to 301.48 mV  0 of 100,000    0.75% off         12 to 20
                              24.8 ppm/C
-slow      281.77 to 374.11   31.8 to     298.60 to 301.40 mV  0 of 100,000    0.79% off        3 to 12
+slow      281.77 to 374.11   31.8 to      298.60 to 301.40 mV  0 of 100,000    0.79% off         3 to 12
                              36.1 ppm/C
-fast      239.41 to 318.16   53.8 to     298.45 to 301.56 mV  0 of 100,000    1.09% off;       22 to 29
-                             54.8 ppm/C                                       6,516 beyond 1%
-slow_hot  287.22 to 381.07   86.4 to     298.57 to 301.43 mV  0 of 100,000    1.11% off;       1 to 10
-                             91.7 ppm/C                                       5,138 beyond 1%
-========  =================  ==========  ===================  ==============  ===============  ========
+fast      239.41 to 318.16   53.8 to      298.45 to 301.56 mV  0 of 100,000    1.09% off;        22 to 29
+                             54.8 ppm/C                                        6,516 beyond 1%
+slow_hot  287.22 to 381.07   86.4 to      298.57 to 301.43 mV  0 of 100,000    1.11% off;        1 to 10
+                             91.7 ppm/C                                        5,138 beyond 1%
+ff, wcs   233.55 to 310.48   135.8 to     298.42 to 301.58 mV  0 of 100,000    1.74% off;        24 to 31
+                             137.8 ppm/C                                       71,818 beyond 1%
+========  =================  ===========  ===================  ==============  ================  ========
 
 The prediction shows that the box TC hardly depends on the code, as the
 zero-TC condition on R2C/R2P alone promises. The box TC is largest at fast
@@ -217,4 +192,10 @@ claims. The prediction's codes reach code 1 at slow_hot and 29 at fast in
 the sign-off run keep (own row trim_code_margin). It leaves out how
 mismatch changes the TC of each part, so its figures over temperature are
 no yield figures: the yield record above and the dead-rail start row count
-the samples themselves.
+the samples themselves. The count and the prediction part where that
+matters. At fast the yield record finds 7.7% of parts outside 297 to
+303 mV at some end against the 6.5% predicted, and at slow_hot 12% against
+5.1%, because each part's own tilt and the 1.1 and 1.32 V rails add to the
+corner's TC. At the crossing of ff devices with wcs passives the model puts
+72% of parts beyond 1% (box TC 136 ppm/C), and its codes reach the top code
+31, so the trim itself runs out there.

@@ -78,6 +78,9 @@ others     untrimmed, line, current, budget, noise  210   0.000001 mV
 The trimmed outputs move by at most 6.7 uV because the sweep reaches each
 code from its neighbour rather than from the guess, inside the solver's
 tolerance. The start-up error moves with the trim that it is judged against.
+``make crossings`` on the changed benches (nine crossings, 83 s on 8 cores)
+wrote its table again figure for figure, and ``make sweep`` reproduced the
+model's prediction of the third revision's run to the last digit.
 
 Copies that chatter or ring
 ---------------------------

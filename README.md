@@ -88,6 +88,18 @@ with mismatch use 40 fixed-seed samples at each corner.
 | own row: settled error after supply ramps of 0.1 to 10 ms, 1.1 and 1.32 V, -20 and 85 C | at most 1% | 0.0036% (16 of 16 settled) | slow_hot, 1.1 V, 85 C | extracted | met |
 | own row: injector and kick current at the end of every ramp | at most 10 nA | 0.88 nA | fast, 1.32 V, 85 C | extracted | met |
 | own row: injector and kick current after the starts, 40 samples, 1.32 V, -20 C | at most 10 nA | 0.018 nA | fast, sample 26 | extracted | met |
+| own row: injector firings in each start, 40 samples, 1.1 V, -20 and 85 C | at most 1 | 2 (the other 319 samples 1) | slow_hot, -20 C, sample 34 | extracted | missed, pending |
+| own row: injector firings in the starts of the release row | at most 1 | 1 | fast, 1.32 V, -20 C | extracted | met |
+| own row: largest V(Z) - V(X) over the PSRR ripple record, 1.1 V, -20 and 85 C | at most 5 mV | 0.63 mV | fast, 85 C | extracted | met |
+| own row: smallest VDD - V(g) over the PSRR ripple record | at least 0.25 V | 0.576 V | fast, -20 C | extracted | met |
+| own row: supply current over the PSRR ripple record | 3 to 30 uA | 6.15 to 11.90 uA | slow, -20 C; fast, 85 C | extracted | met |
+| own row: PSRR ac curve against the ripple at 10 kHz | at most 0.5 dB | 0.014 dB | slow_hot, 85 C | extracted | met |
+
+The rows hold the trimmed output at 27 C. Over the whole range, `make yield`
+counts 300 parts a corner, each trimmed once and run at both rails and both
+temperature ends: every part at tt and slow stays inside 297 to 303 mV at
+all four ends, but 23 of 300 at fast and 36 of 300 at slow_hot leave it at
+one end, down to 296.19 mV (doc/error_budget.rst, yield record).
 
 Our own row on 2.4 GHz supply ripple does not fit in CI (about 20 minutes a
 corner on one thread), so `make ripple` runs it outside CI: with 20 mV of
@@ -106,19 +118,22 @@ tt --schematic --samples 0`).
 from block simulations of the extracted netlists, with the whole reference
 on those netlists (see the behavioural model in doc/design.rst).
 
-The run ends SIGNOFF OPEN: every row of the specification and every own row
-is met at the four corners, and two items stand in signoff/pending with
-their figures, the noise stretch row and one planted fault that is not
-caught (below).
+The run ends SIGNOFF OPEN: every row of the specification is met at the four
+corners, and so is every own row but one. Two items stand in signoff/pending
+with their figures: the noise stretch row, and our own row that holds every
+start to one firing of the injector, which one part misses (slow_hot,
+-20 C, sample 34 fires twice while the supply ramps; the design notes on
+failures describe it, and the run before this row existed printed the same
+count).
 
-Three planted circuit faults run in this configuration. R2P drawn at RP's
-width of 1 um fails the model's TC row, because the model takes its divider
-from the same netlist and follows the slip (472 to 550 ppm/C). A one-device
-start-up sense pull-down keeps the injector on and is caught by the release
-row (3213 to 3648 nA against 10 nA). The same patch aimed at the PSRR row is
-not caught: it leaves the core loop open at -20 C, where the PSRR bench
-refuses the solve as not live and gives no value rather than a failing one,
-and at 85 C the rejection is as without it. It is listed in signoff/pending.
+Three planted circuit faults run in this configuration, and all three are
+caught. R2P drawn at RP's width of 1 um fails the model's TC row, because
+the model takes its divider from the same netlist and follows the slip (472
+to 550 ppm/C). A one-device start-up sense pull-down keeps the injector on
+and is caught by the release row (3213 to 3648 nA against 10 nA). The same
+patch aimed at the PSRR row leaves the core loop open at -20 C (V(Z) - V(X)
+9 to 21 mV), and the PSRR bench, which now gives its figures on every
+record, reads 10.6 to 12.4 dB there against 30 dB.
 
 The drawn cells each have a configuration of kind analog, and each of those
 runs ends SIGNOFF PASS with zero DRC errors and an LVS match:
@@ -135,17 +150,6 @@ level left unstrapped), which its LVS catches. The project's own rule script
 and finds no violation; the farthest N+ point from a substrate tie is
 13.5 um (error_amp).
 
-On a fresh clone with an empty HOME, `.ci/run` ran its test command in
-3258 s (54 min 18 s) on 8 cores (commit fdcb79d), nearly all of it the
-`signoff run` of satref (37 min for its rows and 15 min for its planted
-faults). That leaves under 6 minutes of the 60-minute budget. A repeat on
-commit 1279ee7, whose changes move no simulation (post scripts sharing one
-helper), passed too but ran 4173 s (69 min 33 s): every bench took about
-30% longer on the same machine (the start-up bench 2620 s against 1978 s),
-so on a slower host a whole run exceeds the budget. In both runs the planted
-release fault's 40 starts ran two at a time (their start times show it), so
-that fault alone took 15 to 18 minutes.
-
 ![VREF over temperature](doc/vref_temperature.png)
 ![Untrimmed spread](doc/vref_untrimmed.png)
 ![Start on a 10 ms supply ramp](doc/startup_ramp.png)
@@ -153,6 +157,31 @@ that fault alone took 15 to 18 minutes.
 
 The plots are written by `make datasheet` (scripts/plots.py, and layout/png.py
 for the layout pictures) from the logs of the last `signoff run`.
+
+## Sign-off time
+
+@@CI@@
+
+The rows run on 8 workers and the planted faults after them, so the rows
+cost core-seconds and the faults the span of the slowest. The table below is
+written by `python3 -m scripts.profile build/signoff/satref --before OLD`
+from the run folders of two clean-clone runs: before, the run of commit
+1c16645 (the third revision as landed, `CI time: 3229 s`), and after,
+@@AFTER@@. Runs, the median time a run and the core-seconds of each bench
+and fault:
+
+@@PROFILE@@
+
+The start-up bench halved because each run now searches its trim on one
+sweep of all 32 codes in one process, instead of seven operating points
+each in its own process, and its two starts solve with KLU. The transient
+fallback of an operating point steps at 1 us instead of 0.1 us, which Newton
+polishes to the same solution and which the slow corners at -20 C take in
+every headroom and loops run. No sample, corner, supply or temperature was
+dropped, and every figure of the run before is met again within 0.007 mV on
+the same seeds. doc/signoff_cost.rst gives the comparison, and the copies
+that chatter or ring, on which each coarser setting was tried and why the
+starts keep their 0.1 us step.
 
 ## Use
 
