@@ -15,8 +15,12 @@ xmpd4 k3 vdd vss vss sg13_lv_nmos w=0.15u l=40u
 xmhold s h vdd vdd sg13_lv_pmos w=0.15u l=120u   ; about a third of the pull-down
 
 * inverter
+* While the core's own loop takes over, the injector, g, the sense and the
+* inverter form a loop that holds g near the trip level. The Miller capacitor
+* makes h its dominant pole, so h moves smoothly instead of ringing or chattering.
 xmph h s vdd vdd sg13_lv_pmos w=0.5u l=1u
 xmnh h s vss vss sg13_lv_nmos w=0.5u l=1u
+xch h s cap_cmim w=3.6u l=3.6u                   ; 20 fF, twice the 10 fF that already stopped the ring at slow_hot, -20 C
 
 * injector and bias kick
 * The kick biases the error amplifier through pb before g falls, so its first

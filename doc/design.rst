@@ -265,8 +265,13 @@ half of the injector's current, and g always falls. A hold PMOS (0.15 um /
 120 um) with its gate on h adds about a third of the pull-down's current to
 the sense node once the injector is off. This hysteresis keeps the loop's
 first undershoot after the release from firing the injector again, and it
-stays below the pull-down, so a core that dies still fires it. Both failures
-are in the design notes on failures. Every start fires the injector once.
+stays below the pull-down, so a core that dies still fires it. While the
+error amplifier takes g over, the injector, g, the sense device and the
+inverter form a loop that holds g near the trip level; a 20 fF MIM across
+the inverter, from h to the sense node, makes h that loop's dominant pole, so
+h moves smoothly instead of ringing near 1 MHz (without it one sample of 320
+fired the injector twice on a 10 us ramp). The failures are in the design
+notes on failures. Every start fires the injector at most once.
 
 The start-up bench proves the cell from two dead states, a 10 us ramp with
 every node at 0 V and a live rail with g at VDD and every bias node at its

@@ -375,7 +375,7 @@ four times wider (tests/cases/tried, schematics, tt, 1.1 V, -20 C). At a
 the ring decays by about 15% every 20 us. At 0.5, 0.25 and 0.2 us it had
 vanished by 60 to 80 us, so the fine window had nothing left to see. The
 starts keep 0.1 us from start to end. We also tried reltol 1e-3 at 0.1 us.
-It kept the ring within 5%, but on the copy without the hold device the ramp
+It kept the ring within 5%, but on the copy that chatters (then the cell without its hold device) the ramp
 start fired 10 and 1 times instead of 16 and 18 (slow, -20 C, samples 1 and
 2), so reltol stays 1e-4.
 KLU, which solves the same points, is what makes the starts faster.
@@ -384,18 +384,38 @@ A ramp start that fires the injector twice
 ------------------------------------------
 
 The firings row, new with the cheaper start-up bench, holds every start to
-one firing of the injector. At slow_hot, 1.1 V, -20 C, sample 34 fires twice
-on the dead-rail ramp (both clean-clone runs of this revision, and the same
-count in the run before the row existed). With VDD at 0.78 V, 7.1 us into
-the 10 us ramp, the core draws enough current to pull the sense node up, h
-falls from 0.77 V to 0.327 V and the injector lets go. The core then loses
-that current while the rail is still rising, the sense node falls and h
-climbs past 0.77 V again at 10.1 us. From 7.5 to 13 us h also rings near
-1 MHz between 0.65 and 0.8 V while the injector holds g, and the core
-releases the injector for good at 15.6 us. The output rises without a dip
-and settles 0.70% from the part's trim. The cause of the early release and
-of the ring in h is not yet found, so the start-up cell is unchanged and
-the row stands in signoff/pending with its figure.
+one firing of the injector: h rising past 70% of the supply after falling
+under 30%. At slow_hot, 1.1 V, -20 C, sample 34 fired twice on the
+dead-rail ramp (both clean-clone runs of the revision, and the same count in
+the run before the row existed). With VDD at 0.78 V, 7.1 us into the 10 us
+ramp, the core drew enough current to pull the sense node up, h fell from
+0.77 V to 0.327 V and the injector let go. The core lost that current while
+the rail was still rising, the sense node fell and h climbed past 0.77 V
+again at 10.1 us. From 7.5 to 13 us h rang near 1 MHz between 0.65 and
+0.8 V while the injector held g, and the core released the injector for good
+at 15.6 us.
+
+Cause: while the error amplifier takes g over, the injector, g, the sense
+device and the inverter form a loop that holds g near the trip level, and
+nothing set that loop's dominant pole. g integrates the injector's current
+on its 0.9 pF, and the poles at the sense node and at h come soon after, so
+the loop rang in every sample at the slow corners, 50 to 170 mV peak to peak
+in h at slow_hot, -20 C. Sample 34 crossed both levels of the count. In the run
+of all 360 samples (``signoff sim signoff/satref.toml startup``) others
+crossed one level but not the other: h fell to 0.270 V at slow, -20 C,
+sample 10 without rising past 0.77 V again, and rose to 0.828 V at
+slow_hot, -20 C, sample 20 without having fallen under 0.33 V. Stronger hold devices (two and three times) and a
+larger capacitor on the sense node made it worse, the first by turning the
+ring into a relaxation, the second by lowering the sense pole. The copy
+without the hold device chattered 16 to 20 times for the same reason.
+
+Fix: a 20 fF MIM capacitor from h to the sense node, across the inverter,
+makes h the dominant pole, so h moves smoothly through the hand-over. In the
+same 360 samples every start fires once (or not at all where the rail
+brings the core up by itself), h stays under 0.745 V after its first dip
+and over 0.335 V until release, and the settled errors and release currents
+are those of the cell before. Without the hold device the cell no longer
+chatters either, so the tried copy now takes out both.
 
 The false-state check of one part found no solution
 ---------------------------------------------------

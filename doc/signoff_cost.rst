@@ -89,9 +89,12 @@ Each coarser setting was tried once, outside CI, on a copy of the circuit
 that fails at the fine setting or shows what the fine setting must keep.
 Both copies are patches in tests/cases/tried.
 
-``startup_no_hold.patch`` takes the hold device out of the start-up cell,
-so its sense node has no hysteresis. ``signoff sim signoff/satref.toml
-startup --corner slow --samples 2 --at vdd=1.1 --at temp=-20``:
+``startup_chatter.patch`` takes the hold device and the Miller capacitor
+out of the start-up cell, so the loop of injector, g, sense and inverter
+chatters while the core's own loop takes over. The settings were tried when
+the cell had no Miller capacitor yet, by taking out the hold device alone,
+which gives the same circuit. ``signoff sim signoff/satref.toml startup
+--corner slow --samples 2 --at vdd=1.1 --at temp=-20``:
 
 =========================================  ======================  =======================
 Setting                                    Ramp start, firings     Live-rail start, firings
