@@ -223,8 +223,10 @@ The supply may rise in anything from 10 us to 10 ms. On ramps of 0.1, 1, 3
 and 10 ms the output reaches the value it holds on a steady supply at every
 corner, at 1.1 and 1.32 V and at -20 and 85 C (nominal devices). Below is
 the 10 ms ramp of the sign-off run whose output reached its 1% band latest.
-The injector works weakly while VDD is below about 0.6 V and is released
-there. The output reaches its 1% band between VDD = 0.78 V (fast, -20 C)
+On these slow ramps the injector works weakly while the supply rises and is
+released for good (h under 0.1 V) between VDD = 0.66 V (fast, -20 C) and
+0.91 V (slow_hot, -20 C); at tt and fast, 85 C the core starts before h
+reaches 0.14 V. The output reaches its 1% band between VDD = 0.78 V (fast, -20 C)
 and 0.98 V (slow_hot, 85 C, on the way to 1.32 V).
 
 .. image:: startup_ramp.png
@@ -274,10 +276,8 @@ Unmet figures
 Figure                                               Limit       Best
 ===================================================  ==========  ===========
 Output noise, 10 Hz to 100 kHz (stretch)             60 uVrms    86.8 uVrms
-Injector firings in a start (own row)                1           2
 ===================================================  ==========  ===========
 
-Every other row of the specification is met at the four corners in the
-sign-off run. The firings row is our own: one part of 320 (slow_hot, -20 C)
-fires the injector twice while the supply ramps and still settles 0.70%
-from its trim.
+Every other row of the specification, and every own row, is met at the four
+corners in the sign-off run of the clean-clone CI run named in the README
+(commit 63e4383). Every start fires the injector at most once.

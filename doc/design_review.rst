@@ -282,15 +282,16 @@ clean-clone runs before and after the change (README, sign-off cost).
                                                                 state, so nothing but the sweep shares a
                                                                 process (design notes on failures)
 32  The levers counted by bench span give about 40    medium    Closed. The budget is kept in core-seconds      The profile and the CI time in the README:
-    minutes, not 35; the rows cost core-seconds and             from a profile of each run, bench by bench and  the rows fell from 18,346 to 9,199
-    the faults their own span                                   fault by fault                                  core-seconds and the faults from 773 to 290
-                                                                                                                s
+    minutes, not 35; the rows cost core-seconds and             from a profile of each run, bench by bench and  the rows fell from 18,346 to 10,297
+    the faults their own span                                   fault by fault                                  core-seconds and the faults from 773 to 465
+                                                                                                                s; CI time 1858 s
 33  A 0.5 us start step damps a ring near the core    medium    Closed. The tried copy with a four times wider  Own rows startup_firings and
     loop's crossover, and chatter that ends before              error-amplifier tail rings at 0.1 us and had    startup_firings_release; the record of the
     140 us passes at any step                                   lost the ring by 60 to 80 us at 0.2, 0.25 and   tried copies (Sign-off cost). slow_hot, 1.1
-                                                                0.5 us, so the starts keep 0.1 us throughout;   V, -20 C, sample 34 fires twice on its ramp
-                                                                reltol 1e-3 changed the chatter count and was   start, as it did before, and is listed as a
-                                                                dropped. Every start is held to one firing      miss
+                                                                0.5 us, so the starts keep 0.1 us throughout;   V, -20 C, sample 34 fired twice on its ramp
+                                                                reltol 1e-3 changed the chatter count and was   start until a Miller capacitor across the
+                                                                dropped. Every start is held to one firing      start-up inverter damped the hand-over
+                                                                                                                loop; all 720 starts now fire at most once
 34  The yield record counts part-conditions, and      medium    Closed. One trim a part and its four range      ``make yield`` (the error budget's yield
     zero of 60 bounds the rate only at 4.9%                     ends from the same run; a part counts inside    record) and the record script's tests
                                                                 only at all four; k of n with the one-sided

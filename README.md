@@ -69,7 +69,7 @@ with mismatch use 40 fixed-seed samples at each corner.
 | PSRR at 10 kHz, 1.1 V, 2 pF, -20 and 85 C | at least 30 dB | 41.08 dB | slow, -20 C | extracted | met |
 | PSRR at 10 kHz (stretch) | at least 40 dB | 41.08 dB | slow, -20 C | extracted | met |
 | supply current, tt | at most 10 uA | 8.80 uA | tt | extracted | met |
-| settling after a 10 us ramp | at most 100 us | 24.3 us | slow | extracted | met |
+| settling after a 10 us ramp | at most 100 us | 24.1 us | slow | extracted | met |
 | phase margin, core loop, 1.1 and 1.32 V, -20 and 85 C | at least 50 deg | 55.5 deg | fast, 1.32 V, -20 C | extracted | met |
 | phase margin, mirror loop, 1.1 and 1.32 V, -20 and 85 C | at least 50 deg | 52.9 deg | slow_hot, 1.32 V, -20 C | extracted | met |
 | pair and mirror share of sigma | at most 2.5 mV | 2.07 mV | tt | extracted | met |
@@ -87,8 +87,8 @@ with mismatch use 40 fixed-seed samples at each corner.
 | own row: TC of the model after trim | at most 200 ppm/C | 86.7 ppm/C | slow_hot | model | met |
 | own row: settled error after supply ramps of 0.1 to 10 ms, 1.1 and 1.32 V, -20 and 85 C | at most 1% | 0.0036% (16 of 16 settled) | slow_hot, 1.1 V, 85 C | extracted | met |
 | own row: injector and kick current at the end of every ramp | at most 10 nA | 0.88 nA | fast, 1.32 V, 85 C | extracted | met |
-| own row: injector and kick current after the starts, 40 samples, 1.32 V, -20 C | at most 10 nA | 0.018 nA | fast, sample 26 | extracted | met |
-| own row: injector firings in each start, 40 samples, 1.1 V, -20 and 85 C | at most 1 | 2 (the other 319 samples 1) | slow_hot, -20 C, sample 34 | extracted | missed, pending |
+| own row: injector and kick current after the starts, 40 samples, 1.32 V, -20 C | at most 10 nA | 0.018 nA | fast, sample 6 | extracted | met |
+| own row: injector firings in each start, 40 samples, 1.1 V, -20 and 85 C | at most 1 | 1 (320 of 320) | every corner | extracted | met |
 | own row: injector firings in the starts of the release row | at most 1 | 1 | fast, 1.32 V, -20 C | extracted | met |
 | own row: largest V(Z) - V(X) over the PSRR ripple record, 1.1 V, -20 and 85 C | at most 5 mV | 0.63 mV | fast, 85 C | extracted | met |
 | own row: smallest VDD - V(g) over the PSRR ripple record | at least 0.25 V | 0.576 V | fast, -20 C | extracted | met |
@@ -118,19 +118,19 @@ tt --schematic --samples 0`).
 from block simulations of the extracted netlists, with the whole reference
 on those netlists (see the behavioural model in doc/design.rst).
 
-The run ends SIGNOFF OPEN: every row of the specification is met at the four
-corners, and so is every own row but one. Two items stand in signoff/pending
-with their figures: the noise stretch row, and our own row that holds every
-start to one firing of the injector, which one part misses (slow_hot,
--20 C, sample 34 fires twice while the supply ramps; the design notes on
-failures describe it, and the run before this row existed printed the same
-count).
+The run ends SIGNOFF PASS: every row of the specification and every own row
+is met at the four corners. The noise stretch row, which gates nothing, is
+missed and stays listed in signoff/pending with its figure. Every start
+fires the injector once since a Miller capacitor across the start-up cell's
+inverter damps the loop that holds g while the error amplifier takes over;
+before it, slow_hot, -20 C, sample 34 fired twice while the supply ramped
+(design notes on failures).
 
 Three planted circuit faults run in this configuration, and all three are
 caught. R2P drawn at RP's width of 1 um fails the model's TC row, because
 the model takes its divider from the same netlist and follows the slip (472
 to 550 ppm/C). A one-device start-up sense pull-down keeps the injector on
-and is caught by the release row (3213 to 3648 nA against 10 nA). The same
+and is caught by the release row (3172 to 3612 nA against 10 nA). The same
 patch aimed at the PSRR row leaves the core loop open at -20 C (V(Z) - V(X)
 9 to 21 mV), and the PSRR bench, which now gives its figures on every
 record, reads 10.6 to 12.4 dB there against 30 dB.
@@ -160,28 +160,113 @@ for the layout pictures) from the logs of the last `signoff run`.
 
 ## Sign-off time
 
-@@CI@@
+CI time: 1858 s. That is the line `.ci/run` printed on a clean clone of
+commit 63e4383 with an empty HOME on 8 cores (31 minutes; the budget is 35).
+The satref run took 1301 s for its rows and 465 s for its planted faults;
+the cell configurations, the unit tests and the rule check take the rest.
 
 The rows run on 8 workers and the planted faults after them, so the rows
-cost core-seconds and the faults the span of the slowest. The table below is
-written by `python3 -m scripts.profile build/signoff/satref --before OLD`
-from the run folders of two clean-clone runs: before, the run of commit
-1c16645 (the third revision as landed, `CI time: 3229 s`), and after,
-@@AFTER@@. Runs, the median time a run and the core-seconds of each bench
-and fault:
+cost core-seconds and the faults the span of the slowest. `python3 -m
+scripts.profile build/signoff/satref build/signoff/core
+build/signoff/error_amp build/signoff/bias_ota` writes the profile of a run
+from its run folders: runs, the median and longest time a run and the
+core-seconds of each bench and fault. Before the cheaper runs, the
+clean-clone run of commit 1c16645 (the third revision as landed, `CI time:
+3229 s`) gave, by the same script from its run folders, which were not kept:
 
-@@PROFILE@@
+| Bench | Runs | Median (s) | Core-seconds |
+| --- | --- | --- | --- |
+| startup | 360 | 26.3 | 9983 |
+| headroom | 320 | 3.5 | 3615 |
+| trim | 164 | 9.6 | 1760 |
+| ramps | 16 | 105.3 | 1649 |
+| loops | 20 | 4.7 | 309 |
+| budget | 40 | 6.0 | 240 |
+| model | 4 | 59.5 | 231 |
+| untrimmed | 160 | 1.1 | 204 |
+| line | 8 | 15.1 | 126 |
+| tc | 4 | 28.3 | 111 |
+| settle | 4 | 14.6 | 58 |
+| psrr | 8 | 3.1 | 51 |
+| current | 1 | 9.6 | 10 |
+| noise | 1 | 1.0 | 1 |
+| all rows | 1110 | | 18346 (spec check 2317 s) |
+| fault divider_r2p_width | 4 | 40.8 | 172 (122 s span) |
+| fault startup_pulldown_release | 40 | 33.2 | 1530 (773 s span) |
+| fault startup_single_pulldown | 8 | 3.0 | 41 (26 s span) |
 
-The start-up bench halved because each run now searches its trim on one
-sweep of all 32 codes in one process, instead of seven operating points
-each in its own process, and its two starts solve with KLU. The transient
-fallback of an operating point steps at 1 us instead of 0.1 us, which Newton
-polishes to the same solution and which the slow corners at -20 C take in
-every headroom and loops run. No sample, corner, supply or temperature was
-dropped, and every figure of the run before is met again within 0.007 mV on
-the same seeds. doc/signoff_cost.rst gives the comparison, and the copies
-that chatter or ring, on which each coarser setting was tried and why the
-starts keep their 0.1 us step.
+The run of commit 63e4383 above, with the cell configurations:
+
+Checks of satref (seconds): spec 1301, faults 465
+
+| Bench | Runs | Median (s) | Longest (s) | Core-seconds | Share |
+| --- | --- | --- | --- | --- | --- |
+| startup | 360 | 15.5 | 52.5 | 5756 | 56% |
+| headroom | 320 | 2.9 | 20.8 | 1740 | 17% |
+| ramps | 16 | 79.0 | 96.6 | 1269 | 12% |
+| trim | 164 | 2.9 | 32.8 | 515 | 5% |
+| budget | 40 | 6.2 | 7.9 | 250 | 2% |
+| untrimmed | 160 | 1.1 | 4.5 | 182 | 2% |
+| loops | 20 | 5.2 | 22.0 | 179 | 2% |
+| line | 8 | 15.4 | 16.7 | 122 | 1% |
+| model | 4 | 30.4 | 36.7 | 119 | 1% |
+| tc | 4 | 14.2 | 19.4 | 58 | 1% |
+| settle | 4 | 14.1 | 14.2 | 56 | 1% |
+| psrr | 8 | 3.5 | 9.4 | 39 | 0% |
+| current | 1 | 10.2 | 10.2 | 10 | 0% |
+| noise | 1 | 1.2 | 1.2 | 1 | 0% |
+| all rows | 1110 |  |  | 10297 | 1287 s on 8 cores |
+
+| Fault | Runs | Median (s) | Core-seconds | Span (s) |
+| --- | --- | --- | --- | --- |
+| divider_r2p_width | 4 | 27.9 | 115 | 72 |
+| startup_pulldown_release | 40 | 18.4 | 910 | 465 |
+| startup_single_pulldown | 8 | 3.9 | 40 | 24 |
+
+Checks of core (seconds): drc 7, lvs 1, pex 1, spec 56, faults 4
+
+| Bench | Runs | Median (s) | Longest (s) | Core-seconds | Share |
+| --- | --- | --- | --- | --- | --- |
+| dc | 160 | 2.5 | 9.4 | 430 | 100% |
+| all rows | 160 |  |  | 430 | 54 s on 8 cores |
+
+| Fault | Runs | Median (s) | Core-seconds | Span (s) |
+| --- | --- | --- | --- | --- |
+| pair_level_unstrapped | 0 |  | 0 | 3 |
+
+Checks of error_amp (seconds): drc 5, spec 12
+
+| Bench | Runs | Median (s) | Longest (s) | Core-seconds | Share |
+| --- | --- | --- | --- | --- | --- |
+| dc | 44 | 1.6 | 4.0 | 82 | 100% |
+| all rows | 44 |  |  | 82 | 10 s on 8 cores |
+
+Checks of bias_ota (seconds): drc 5, spec 2
+
+| Bench | Runs | Median (s) | Longest (s) | Core-seconds | Share |
+| --- | --- | --- | --- | --- | --- |
+| dc | 4 | 1.2 | 1.3 | 5 | 100% |
+| all rows | 4 |  |  | 5 | 1 s on 8 cores |
+
+The start-up bench fell from 9983 to 5756 core-seconds because each run now
+searches its trim on one sweep of all 32 codes in one process, instead of
+seven operating points each in its own process, and its two starts solve
+with KLU. The transient fallback of an operating point steps at 1 us instead
+of 0.1 us, which Newton polishes to the same solution and which the slow
+corners at -20 C take in every headroom and loops run. No sample, corner,
+supply or temperature was dropped, and every figure of the run before is met
+again within 0.007 mV on the same seeds. doc/signoff_cost.rst gives the
+comparison, and the copies that chatter or ring, on which each coarser
+setting was tried and why the starts keep their 0.1 us step. The start-up
+cell's Miller capacitor, added after that comparison, made the starts about
+a tenth slower (5060 core-seconds in the clean-clone run of commit f94777b,
+before it) and the release fault's span 465 s instead of 290 s. It moved
+the start-up figures by at most 0.0003% in settled error and 0.14 nA in
+release current on the same seeds (`signoff sim signoff/satref.toml
+startup` before and after, compared by `python3 -m scripts.compare_runs`),
+and the settling row from
+24.3 to 24.1 us. The longest starts (52 s, slow_hot, sample 20) are those
+whose code sweep fell back to solving each code alone.
 
 ## Use
 
