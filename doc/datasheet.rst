@@ -185,7 +185,7 @@ Accuracy over the range
 Each part is trimmed once at 1.2 V and 27 C and then run at both rails and
 both temperature ends. A part counts within 1% only when it lies inside 297
 to 303 mV at all four. The counts come from ``make yield`` (300 fixed-seed
-parts a corner, extracted core and amplifiers, 47 minutes on 8 cores; error
+parts a corner, extracted core and amplifiers, 56 minutes on 8 cores; error
 budget, yield record), and the bound is the one-sided 95% upper bound on
 the fraction outside.
 

@@ -115,11 +115,13 @@ that changed between runs, a missing value, a missing sample or a line it
 cannot read stops it, so the tables are whole or not written.
 
 Its last run was ``make yield JOBS=8`` with its defaults (300 parts a
-corner, 300 starts and 40 ramps at each end), on the netlists of the fourth
-revision after its clean-clone CI runs. The range case took 23 min (1,200
-runs, 181 core-minutes), the starts 18 min (600 runs, 143 core-minutes) and
-the ramps 6 min (80 runs, 48 core-minutes), 47 minutes on 8 cores in all.
-The first attempt stopped in its ramp case. At slow_hot, 85 C, part 21, the
+corner, 300 starts and 40 ramps at each end), on the fourth revision with
+the start-up cell's Miller capacitor (commit dd4ee2f). The range case took
+27 min (1,200 runs, 211 core-minutes), the starts 22 min (600 runs, 173
+core-minutes) and the ramps 8 min (80 runs, 61 core-minutes), 56 minutes on
+8 cores in all with the layout and the model. The run before it, on the
+cell without the capacitor, gave the same range table to the last digit.
+The first attempt of that earlier run stopped in its ramp case. At slow_hot, 85 C, part 21, the
 ramps bench's check that Newton started at the cold equilibrium of an
 earlier start-up cell finds the live core found no solution at all (the
 transient fallback of that op stopped with "timestep too small"). That check
@@ -137,10 +139,10 @@ at fast (7.7%, at most 11% at 95%) and 36 of 300 at slow_hot (12%, at most
 294). Against the plan for accuracy over the range, which leaves each part
 1.5 mV of drift from its 27 C trim to either end, 300 parts at tt, 280 at
 slow, 71 at fast and 1 at slow_hot stay within it. Every start settles
-within 3% of its part's trim (worst 0.91%). The injector fires at most once
-a start in 599 of the 600 runs, and twice in the ramp start of part 34 at
--20 C, as in the sign-off run. Every 10 ms ramp settles within 1% (worst
-0.0042%). The datasheet
+within 3% of its part's trim (worst 0.91%). The injector fires once in
+every start of the 600 runs (in the run before the Miller capacitor, twice
+in the ramp start of part 34 at -20 C). Every 10 ms ramp settles within 1%
+(worst 0.0042%). The datasheet
 states these counts as the accuracy over the range.
 
 Prediction from the model
