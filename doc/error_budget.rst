@@ -139,8 +139,8 @@ at fast (7.7%, at most 11% at 95%) and 36 of 300 at slow_hot (12%, at most
 294). Against the plan for accuracy over the range, which leaves each part
 1.5 mV of drift from its 27 C trim to either end, 300 parts at tt, 280 at
 slow, 71 at fast and 1 at slow_hot stay within it. Every start settles
-within 3% of its part's trim (worst 0.91%). The injector fires once in
-every start of the 600 runs (in the run before the Miller capacitor, twice
+within 3% of its part's trim (worst 0.91%). The injector fires at most
+once in every start of the 600 runs (in the run before the Miller capacitor, twice
 in the ramp start of part 34 at -20 C). Every 10 ms ramp settles within 1%
 (worst 0.0042%). The datasheet
 states these counts as the accuracy over the range.

@@ -121,7 +121,7 @@ on those netlists (see the behavioural model in doc/design.rst).
 The run ends SIGNOFF PASS: every row of the specification and every own row
 is met at the four corners. The noise stretch row, which gates nothing, is
 missed and stays listed in signoff/pending with its figure. Every start
-fires the injector once since a Miller capacitor across the start-up cell's
+fires the injector at most once since a Miller capacitor across the start-up cell's
 inverter damps the loop that holds g while the error amplifier takes over;
 before it, slow_hot, -20 C, sample 34 fired twice while the supply ramped
 (design notes on failures).
