@@ -79,7 +79,7 @@ Untrimmed sigma/mean, 1.1 V, 27 C      0.92      0.95      1.00      %       ext
 Temperature coefficient after trim,    17.3      17.3      95.3      ppm/C   extracted; sign-off, tc (box method)
 -20 to 85 C
 Line regulation, 1.1 to 1.32 V,        0.14      0.17      0.53      %/V     extracted; sign-off, line
--20 and 85 C
+-20 and 85 C, code 16
 PSRR at 10 kHz, 1.1 V, 2 pF,           41.1      44.2      47.2      dB      extracted; sign-off, psrr
 -20 and 85 C
 Mean VREF shift, 20 mV of 2.4 GHz      -0.225    -0.179    -0.154    mV      extracted; ``make ripple``, nominal
@@ -87,8 +87,8 @@ ripple on the supply, 2 pF                                                   dev
 Supply current, 1.2 V, 27 C, tt                  8.80                uA      extracted; sign-off, current
 Supply current, -20 to 85 C, every     6.16                12.08     uA      extracted; sign-off, model (transistor
 corner's own supply                                                          operating points)
-Settling within 1% after a 10 us       17.9      19.7      24.3      us      extracted; sign-off, settle
-supply ramp
+Settling within 1% after a 10 us       17.9      19.6      24.1      us      extracted; sign-off, settle
+supply ramp, code 16
 Error of a dead-rail start against     0.008     0.21      0.85      %       extracted; sign-off, startup, 320
 the 27 C trimmed value, 1.1 V,                                               starts, 80 a corner
 -20 and 85 C
@@ -113,6 +113,14 @@ the typical value is the mean of the tt samples (40 parts, and 80 starts at
 the two temperatures). The supply current across temperature is read from
 the transistor operating points of the model bench, which runs the trimmed
 reference at eight temperatures at each corner.
+
+The line regulation and settling rows run at code 16, the untrimmed design
+point, where only trim4 is high; the line bench ties trim4 to the supply,
+the settle bench holds it on a steady source.
+Each further trim pin tied to VDD adds the change of its switch's
+on-resistance with the supply, so a trimmed part with more pins high, such
+as one at the fast corner, has higher line regulation than this row. A part
+trimmed at the slow corner settles later than the settling row.
 
 Trim
 ----
@@ -155,13 +163,16 @@ lengthens the settling in proportion (about 5 Rout C to 1%).
 Supply rejection and noise
 --------------------------
 
-At tt and 1.1 V the rejection at 100 Hz is 65 to 71 dB (85 and -20 C). It
-rests on the core loop, whose gain falls above a few kHz. At 10 kHz it is
-41.1 dB or more at 1.1 V at every corner and both temperature ends, and it
-has a minimum of 21 to 24 dB between 220 and 360 kHz before the output
-capacitor takes over (sign-off, psrr, its ac curves). Below about 2 kHz the
-noise density falls as one over the square root of frequency, so flicker
-noise sets most of the integrated figure.
+At tt and 1.1 V, with the trim pins held at a steady level, the rejection
+at 100 Hz is 65 to 71 dB (85 and -20 C). It rests on the core loop, whose
+gain falls above a few kHz. With the pins tied to VDD the ripple also
+reaches the gates of the trim switches, and the rejection at 100 Hz is
+lower than this. At 10 kHz the rejection is 41.1 dB or more at 1.1 V at
+every corner and both temperature ends, and it has a minimum of 21 to
+24 dB between 220 and 360 kHz before the output capacitor takes over
+(sign-off, psrr, its ac curves). Below about 2 kHz the noise density falls
+as one over the square root of frequency, so flicker noise sets most of the
+integrated figure.
 
 .. image:: psrr.png
 .. image:: noise.png
@@ -263,7 +274,13 @@ the divider, the code and the output resistance come out of the network.
 Its parameters are fitted at each corner from block simulations of the same
 netlist, and at the trim code it agrees with the transistors within
 0.30 mV at tt, 0.17 mV at slow, 0.60 mV at fast and 0.31 mV at slow_hot
-from -20 to 85 C (sign-off, model).
+from -20 to 85 C (sign-off, model). The parameter defaults in the module
+are no fitted set, and with them the model does not agree with the
+transistors. Use the card of the corner instead: the model bench of the
+sign-off run writes it to build/signoff/satref/spec/model/CORNER/model.card,
+a ``.model sref satref`` line fitted at that corner's supply and trim code
+(``signoff sim signoff/satref.toml model --corner CORNER`` writes one
+corner's card under build/signoff/satref.sim.model/).
 The model holds the supply at the value of its fit, so it carries neither
 line regulation nor supply rejection. Its start-up is a term that pushes the
 loop out of the dead state well below the fitted current, not the start-up

@@ -14,6 +14,10 @@ module satref(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4);
     // holds V(Z) - V(X) at its offset; in this form the dead state is out of reach
     electrical h;
 
+    // The defaults below are no fitted set: with them the model does not agree with the
+    // transistors. Each corner's fitted card is written by the model bench of the sign-off
+    // run (datasheet, Behavioural model).
+
     // Each temperature-dependent value is v(T) = v_27 + v_t1 dT + v_t2 dT^2 + v_t3 dT^3, dT = T - 27 C,
     // and each resistor r(T) = r_27 (1 + r_t1 dT + r_t2 dT^2 + r_t3 dT^3).
 

@@ -65,11 +65,11 @@ with mismatch use 40 fixed-seed samples at each corner.
 | untrimmed sigma/mean, 1.1 V, 27 C | at most 1.33% | 1.00% | fast | extracted | met |
 | dead-rail start, error at -20 and 85 C, 1.1 V | at most 3% | 0.85% (320 of 320 inside) | slow_hot, -20 C, sample 32 | extracted | met |
 | TC after trim, -20 to 85 C | at most 200 ppm/C | 95.3 ppm/C | slow_hot | extracted | met |
-| line regulation, 1.1 to 1.32 V, -20 and 85 C | at most 2 %/V | 0.53 %/V | fast, 85 C | extracted | met |
+| line regulation, 1.1 to 1.32 V, -20 and 85 C, code 16 | at most 2 %/V | 0.53 %/V | fast, 85 C | extracted | met |
 | PSRR at 10 kHz, 1.1 V, 2 pF, -20 and 85 C | at least 30 dB | 41.08 dB | slow, -20 C | extracted | met |
 | PSRR at 10 kHz (stretch) | at least 40 dB | 41.08 dB | slow, -20 C | extracted | met |
 | supply current, tt | at most 10 uA | 8.80 uA | tt | extracted | met |
-| settling after a 10 us ramp | at most 100 us | 24.1 us | slow | extracted | met |
+| settling after a 10 us ramp, code 16 | at most 100 us | 24.1 us | slow | extracted | met |
 | phase margin, core loop, 1.1 and 1.32 V, -20 and 85 C | at least 50 deg | 55.5 deg | fast, 1.32 V, -20 C | extracted | met |
 | phase margin, mirror loop, 1.1 and 1.32 V, -20 and 85 C | at least 50 deg | 52.9 deg | slow_hot, 1.32 V, -20 C | extracted | met |
 | pair and mirror share of sigma | at most 2.5 mV | 2.07 mV | tt | extracted | met |
@@ -94,6 +94,13 @@ with mismatch use 40 fixed-seed samples at each corner.
 | own row: smallest VDD - V(g) over the PSRR ripple record | at least 0.25 V | 0.576 V | fast, -20 C | extracted | met |
 | own row: supply current over the PSRR ripple record | 3 to 30 uA | 6.15 to 11.90 uA | slow, -20 C; fast, 85 C | extracted | met |
 | own row: PSRR ac curve against the ripple at 10 kHz | at most 0.5 dB | 0.014 dB | slow_hot, 85 C | extracted | met |
+
+Line regulation and settling are measured at code 16, where only trim4 is
+high (tied to the supply on the line bench). Each further trim pin tied to
+VDD adds the change of its switch's on-resistance with the supply, so a
+trimmed part with more pins high, such as one at the fast corner, has
+higher line regulation than its row, and a part trimmed at the slow corner
+settles later than the settling row.
 
 The rows hold the trimmed output at 27 C. Over the whole range, `make yield`
 counts 300 parts a corner, each trimmed once and run at both rails and both
