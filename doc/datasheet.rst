@@ -297,4 +297,4 @@ Output noise, 10 Hz to 100 kHz (stretch)             60 uVrms    86.8 uVrms
 
 Every other row of the specification, and every own row, is met at the four
 corners in the sign-off run of the clean-clone CI run named in the README
-(commit 63e4383). Every start fires the injector at most once.
+(commit be2c15a). Every start fires the injector at most once.

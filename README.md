@@ -167,10 +167,70 @@ for the layout pictures) from the logs of the last `signoff run`.
 
 ## Sign-off time
 
-CI time: 1858 s. That is the line `.ci/run` printed on a clean clone of
-commit 63e4383 with an empty HOME on 8 cores (31 minutes; the budget is 35).
-The satref run took 1301 s for its rows and 465 s for its planted faults;
-the cell configurations, the unit tests and the rule check take the rest.
+CI time: 2785 s. That is the line `.ci/run` printed on a clean clone of
+commit be2c15a with an empty HOME on 8 cores (46 minutes, over the budget
+of 35). The satref run took 1999 s for its rows and 649 s for its planted
+faults; the cell configurations, the unit tests and the rule check take the
+rest. Its runs are those of the clean-clone run of commit 63e4383 below,
+whose `.ci/run` printed `CI time: 1858 s` (31 minutes): commit be2c15a
+changes documents and a comment only, and both runs made the same 1110 row
+runs and 52 fault runs and gave the same worst figure on every row. Each
+bench's median run took 1.1 to 1.7 times as long and the cells' DRC 1.4 to
+2 times, so the machine of this run is slower: the line bench's deck at
+fast, 85 C took 20.5 s alone on it while it was idle, against a median of
+15.4 s for the line bench with eight runs at a time in the run of 63e4383.
+The profile of this run:
+
+Checks of satref (seconds): spec 1999, faults 649
+
+| Bench | Runs | Median (s) | Longest (s) | Core-seconds | Share |
+| --- | --- | --- | --- | --- | --- |
+| startup | 360 | 24.7 | 65.3 | 8923 | 56% |
+| headroom | 320 | 4.5 | 29.2 | 2563 | 16% |
+| ramps | 16 | 128.3 | 147.1 | 2062 | 13% |
+| trim | 164 | 4.4 | 64.2 | 803 | 5% |
+| budget | 40 | 7.4 | 10.5 | 309 | 2% |
+| untrimmed | 160 | 1.8 | 10.7 | 307 | 2% |
+| loops | 20 | 7.3 | 37.4 | 253 | 2% |
+| line | 8 | 24.2 | 26.7 | 188 | 1% |
+| model | 4 | 38.1 | 50.1 | 156 | 1% |
+| settle | 4 | 21.8 | 26.2 | 87 | 1% |
+| tc | 4 | 19.9 | 27.8 | 79 | 0% |
+| psrr | 8 | 5.1 | 14.9 | 59 | 0% |
+| current | 1 | 12.6 | 12.6 | 13 | 0% |
+| noise | 1 | 1.3 | 1.3 | 1 | 0% |
+| all rows | 1110 |  |  | 15803 | 1975 s on 8 cores |
+
+| Fault | Runs | Median (s) | Core-seconds | Span (s) |
+| --- | --- | --- | --- | --- |
+| divider_r2p_width | 4 | 44.9 | 178 | 110 |
+| startup_pulldown_release | 40 | 25.3 | 1263 | 649 |
+| startup_single_pulldown | 8 | 6.1 | 55 | 34 |
+
+Checks of core (seconds): drc 10, lvs 1, pex 1, spec 84, faults 6
+
+| Bench | Runs | Median (s) | Longest (s) | Core-seconds | Share |
+| --- | --- | --- | --- | --- | --- |
+| dc | 160 | 3.7 | 14.2 | 634 | 100% |
+| all rows | 160 |  |  | 634 | 79 s on 8 cores |
+
+| Fault | Runs | Median (s) | Core-seconds | Span (s) |
+| --- | --- | --- | --- | --- |
+| pair_level_unstrapped | 0 |  | 0 | 6 |
+
+Checks of error_amp (seconds): drc 10, spec 16
+
+| Bench | Runs | Median (s) | Longest (s) | Core-seconds | Share |
+| --- | --- | --- | --- | --- | --- |
+| dc | 44 | 2.4 | 5.6 | 113 | 100% |
+| all rows | 44 |  |  | 113 | 14 s on 8 cores |
+
+Checks of bias_ota (seconds): drc 8, spec 2
+
+| Bench | Runs | Median (s) | Longest (s) | Core-seconds | Share |
+| --- | --- | --- | --- | --- | --- |
+| dc | 4 | 1.7 | 1.8 | 7 | 100% |
+| all rows | 4 |  |  | 7 | 1 s on 8 cores |
 
 The rows run on 8 workers and the planted faults after them, so the rows
 cost core-seconds and the faults the span of the slowest. `python3 -m
@@ -202,7 +262,8 @@ clean-clone run of commit 1c16645 (the third revision as landed, `CI time:
 | fault startup_pulldown_release | 40 | 33.2 | 1530 (773 s span) |
 | fault startup_single_pulldown | 8 | 3.0 | 41 (26 s span) |
 
-The run of commit 63e4383 above, with the cell configurations:
+The run of commit 63e4383, on the machine of that run, with the cell
+configurations:
 
 Checks of satref (seconds): spec 1301, faults 465
 
